@@ -1,0 +1,31 @@
+* CORE AND RECEIVERS
+.include spice/alc_core.spice
+.include spice/alc_line.spice
+.include spice/alc_receiver.spice
+
+XCORE vdd 0 rren rren_b rdy out0 out1 out2 out3 out4 out5 rr alc_core
+XTIE 0 0 vdd vdd rren_b rren sky130_fd_sc_hd__conb_1
+XRDY rdy 0 0 vdd vdd rdy_logic sky130_fd_sc_hd__buf_2
+CRDY rdy_logic 0 5f
+
+XL0 out0 far0 0 alc_line
+XL1 out1 far1 0 alc_line
+XL2 out2 far2 0 alc_line
+XL3 out3 far3 0 alc_line
+XL4 out4 far4 0 alc_line
+XL5 out5 far5 0 alc_line
+
+* Branch ammeters, one per consumer
+VB0 far0 in0 0
+VB1 far1 in1 0
+VB2 far2 in2 0
+VB3 far3 in3 0
+VB4 far4 in4 0
+VB5 far5 in5 0
+
+XRX0 in0 ret0 0 alc_receiver
+XRX1 in1 ret1 0 alc_receiver
+XRX2 in2 ret2 0 alc_receiver
+XRX3 in3 ret3 0 alc_receiver
+XRX4 in4 ret4 0 alc_receiver
+XRX5 in5 ret5 0 alc_receiver
