@@ -3,24 +3,34 @@
 * NFET PAIR, K = 8
 * Both devices sit in weak inversion at 50 nA, so the resistor sees
 * m UT ln 8 and the leg current is PTAT. SU is the diode's gate node, where
-* the start-up injects.
-XN1 SU SU VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ IC about 0.05 at 50 nA
-XN2A PB SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight units equal to XN1
-XN2B PB SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2C PB SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2D PB SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2E PB SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2F PB SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2G PB SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2H PB SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the start-up injects. Each side is self-cascoded with the same upper
+* devices, which holds both lower drains a few UT up whatever PB does.
+XN1 NX1 SU VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ IC about 0.05 at 50 nA
+XN1U SU SU NX1 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 8x the lower W/L, self-cascode
+XN2A NX2 SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight units equal to XN1
+XN2B NX2 SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2C NX2 SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2D NX2 SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2E NX2 SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2F NX2 SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2G NX2 SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2H NX2 SU NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2UA PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ eight units equal to XN1U
+XN2UB PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2UC PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2UD PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2UE PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2UF PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2UG PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2UH PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * DEGENERATION, ABOUT 1.1 MOHM
 * Four equal segments of one serpentine. Length set by simulation for
 * 50 nA at tt, since m UT ln K is not n UT ln K here.
-XR1 NR NR1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=46  $ 0.35 um keeps the serpentine short
-XR2 NR1 NR2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=46
-XR3 NR2 NR3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=46
-XR4 NR3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=46
+XR1 NR NR1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=45.4  $ 0.35 um keeps the serpentine short
+XR2 NR1 NR2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=45.4
+XR3 NR2 NR3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=45.4
+XR4 NR3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=45.4
 
 * PFET MIRROR
 * Only the leg into the nfet diode is cascoded. The PB diode stays plain to

@@ -4,18 +4,9 @@ XUP D G M S sky130_fd_pr__nfet_01v8 w=4.0 l=2.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 .subckt alc_window VDD VSS EN CMP RR ABOVE_LO ABOVE_HI
-XPD1 CMP CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPD2 CMP CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPD3 CMP CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPD4 CMP CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPL1 LO CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPL2 LO CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPL3 LO CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPL4 LO CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPH1 HI CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPH2 HI CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPH3 HI CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPH4 HI CMP VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPD1 CMP CMP VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=20.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPL1 LO CMP VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=20.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPH1 HI CMP VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=20.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRD1 GATE GATE VSS alc_window_unit
 XRD2 GATE GATE VSS alc_window_unit
 XRD3 GATE GATE VSS alc_window_unit
@@ -45,8 +36,8 @@ XGOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XCOFF CMP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLOFF LO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHOFF HI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLOCL VDD GATE LO VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHICL VDD GATE HI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLOCL VDD GATE LO VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHICL VDD GATE HI VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLON1 LOB LO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLOP1 LOB LO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLON2 ABOVE_LO LOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,0 +1,49 @@
+alcbiastree local diode gm at 0, 27 and 70 C, typical process
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param vdd=1.8
+
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 2
+.include benches/common/core_fixture.spice
+
+* Small-signal probe on consumer 0, no DC current
+IPROBE 0 in0 DC 0 AC 1
+
+* Start the operating point from the running state, not the zero-current one
+.nodeset v(xcore.xref.su)=0.6 v(xcore.xref.pb)=0.75 v(xcore.xstart.det)=1.8
+
+.control
+let temps = vector(3)
+let temps[0] = 0
+let temps[1] = 27
+let temps[2] = 70
+let gm = vector(3)
+let branch = vector(3)
+let index = 0
+while index < 3
+  let celsius = temps[index]
+  option temp=$&celsius
+  op
+  let branch[index] = op.i(VB0)
+  ac dec 1 10 10
+  let gm[index] = 1/mean(abs(v(in0)))
+  let index = index + 1
+end
+print branch
+print gm
+
+* SILICON ESTIMATE
+* ngspice drops res_xhigh_po's temperature coefficient. We scale gm by the
+* kit's resistor tc1 = -1.47e-3 - 5e-7 Rs and tc2 = 2.7e-6 (Rs = 2000 ohm/sq
+* at tt, tnom 25 C), taking gm proportional to the branch current.
+let resistor = 1 + (-1.47e-3 - 5e-7*2000)*(temps - 25) + 2.7e-6*(temps - 25)*(temps - 25)
+let silicon = gm*resistor[1]/resistor
+let plain = 100*abs(gm/gm[1] - 1)
+let corrected = 100*abs(silicon/silicon[1] - 1)
+let simulated_change_pct = vecmax(plain)
+print simulated_change_pct
+let change_pct = vecmax(corrected)
+print change_pct
+.endc
+.end
