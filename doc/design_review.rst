@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan. They worked cases by hand against the kit's model
+cards and Liberty files and simulated nothing. A second reading of the plan
+later added three cases (R1 to R3 below). Every finding is listed with the
+failing case, its severity, what we did about it, and the bench or run that
+covers it. Rows named here are rows of ``signoff/alcbiastree.toml`` or of the
+locked limits it includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Observe mode, TP at 0.9 V. An uncascoded weak-inversion replica at
+       0.9 V against its diode at 0.4 V reads 4 to 5% high (the nfet's
+       pdiblc2 floor), and the window thresholds move by as much.
+     - serious
+     - Local diode and replica are self-cascoded (upper device 4 times wider,
+       gates on IN). The window's RR diode and sinks are self-cascoded units.
+     - testpin bench at every corner (testpin_copy); top at every corner
+       (function)
+   * - 2
+     - Thresholds at 0.75 and 1.25 of RR with +-3% left almost no margin for
+       a branch held at 70% or 130%, and faults held at 60% and 160% could not
+       show it.
+     - serious
+     - Thresholds at 6/7 and 8/7 of RR (7-unit diode, 6- and 8-unit sinks).
+       The fault benches hold branch 2 near 69% and 131% with ratio devices
+       that track the corner, and measure the level in the same run.
+     - selftest_low, selftest_low_hold, selftest_high, selftest_high_hold at
+       every corner; window bench rows window_low_threshold and
+       window_high_threshold at every corner, window_low_spread and
+       window_high_spread under mismatch
+   * - 3
+     - ngspice drops res_xhigh_po's temperature coefficient, so at ff_hot the
+       silicon branch can sit near 380 nA while the simulation shows about
+       336 nA.
+     - serious
+     - Branches are centred at 241 nA at tt (startup bench), leaving
+       simulated 329 nA at ff_hot. The silicon estimate is printed by the
+       model bench, which is not built yet.
+     - startup bench (branch_current, branch_accuracy); the silicon rows are
+       on the open list (silicon_range)
+   * - 4
+     - VDD ramps with start already high. With start as the only reset the
+       flops keep power-up values and can leave pass bits set.
+     - serious
+     - The sequencer is reset while RDY from alc_startup is low, and a run
+       starts only on a synchronised rising edge of start that follows a low.
+     - top_start_high bench, row start_high_no_pass at every corner; the
+       Icarus reset test comes with the logic bench (open)
+   * - 5
+     - TPEN and CMPEN overlap for a few ns at each handover between the msel
+       decoder and the sequencer.
+     - minor
+     - Decoder gated by the synchronised start; each handover leaves one
+       cycle with every switch open; every output comes from a flop.
+     - overlap_ns of benches/logic_cosim.sp, run by hand at three corners
+       (0 ns); the assertion in the logic bench is open
+   * - 6
+     - A free-running clock on about 30 flops costs about 80 nA, which a
+       d_cosim run cannot show.
+     - minor
+     - Clock gate with a dlclkp cell planned; not built yet.
+     - open (clock_gate); the flow's power report comes with the flow
+   * - 7
+     - Five open branch switches leak 1 to 3 nA into TP at ff_hot.
+     - minor
+     - Branch switch nfets at L 0.5 um, SEL6 and TPEN pfets at L 0.25 um.
+     - testpin at ff_hot; the mux deck read 0.04 nA at ff_hot by hand
+   * - 8
+     - RR into TP at ss_cold, msel 6: the nfet halves of SEL6 and TPEN are
+       off, so the pfets need more headroom than planned.
+     - minor
+     - Those pfets are W 6 um, L 0.25 um (about 80 mV at ss_cold in the mux
+       deck); the RR switch in the fan-out is a transmission gate.
+     - testpin bench prints rr_na at every corner
+   * - 9
+     - Switching RR at its gates lifts PB and cuts every branch for several
+       us.
+     - minor
+     - RR keeps its gates on PB and is switched at its cascode drain.
+     - top bench prints dip_pct (largest 2 us average drop of any branch)
+   * - 10
+     - Budget lines: reference current is m UT ln K / R, comparator capture
+       time, CI time.
+     - minor
+     - R found by simulation (four 45.4 um segments of 0.35 um
+       res_xhigh_po); the sequencer samples 50 and 60 us after a slot's
+       switch closes.
+     - startup bench (branch_accuracy)
+   * - R1
+     - Mismatch of the receiver pair and the window mirrors was in no budget
+       or bench, so fault-free chips could fail a pass bit and test-pin
+       copies could miss 3%.
+     - serious
+     - Receiver lower devices 64 um2 each; window units sized for about 1%
+       sigma of each trip ratio.
+     - window_low_spread, window_high_spread, testpin_copy_spread and
+       selftest_yield (30 fixed-seed samples each)
+   * - R2
+     - Branch and gm rows pass on a resistor without its temperature
+       coefficient.
+     - serious
+     - The gm bench applies the kit's tc1 and tc2 by hand and reports the
+       corrected change (the plain one is printed beside it). The branch
+       silicon rows wait for the model bench.
+     - gm bench (diode_gm_tempco, stretch); silicon_range is open
+   * - R3
+     - An OTA that copies IN with a plain nfet gets 12 to 25% too much.
+     - serious
+     - The consumer's tail must be the receiver's own self-cascoded pair
+       (lower W 4 um L 16 um, upper W 16 um L 1 um). The top bench loads IN0
+       with such a tail.
+     - top bench, row ota_tail_copy at every corner

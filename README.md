@@ -1,0 +1,98 @@
+# alcbiastree
+
+alcbiastree is a sub-microwatt bias tree for SKY130 (sky130A). It delivers six
+250 nA currents to the integrator OTAs of a single-phase metering chip's
+delta-sigma modulators, and makes each delivered current observable on one
+analog test pin and checkable by an on-chip self-test.
+
+We distribute currents, not gate voltages. A weak-inversion beta-multiplier
+reference (nfet_01v8, K = 8, res_xhigh_po) sets a PTAT current, and a cascoded
+pfet fan-out sources one current per branch. Each branch is sunk at its
+consumer by a receiver: a self-cascoded local nfet diode with an equal
+observation replica beside it. The replica copies the current that actually
+arrived, so an open, leaky or lifted branch shows up where a supply-current
+test would not. A transmission-gate mux brings one replica to the test pin TP
+or to a window comparator whose thresholds are 6/7 and 8/7 of a replica of the
+reference current. A SystemVerilog sequencer steps the mux and latches six
+pass bits.
+
+```
+          alc_core
+          +-------------+   +----------------+  PB, PC  +--------------------+
+VDD ----->| alc_startup |-->| alc_reference  |--------->| alc_fanout         |-- OUT[5:0] -- 1.5 mm --> alc_receiver x6 --> IN[5:0] to the OTAs
+          | RDY         |   | beta multiplier|          | 35 cascoded units  |                              |
+          +-----+-------+   +----------------+          | RR: 5 units, RREN  |-- RR --+              RET[5:0], 1.5 mm back
+                |                                        +--------------------+        |                      |
+                | RDY                                                                  v                      v
+ clk, start,    v                                  SEL[6:0], TPEN, CMPEN         +-----------+
+ msel[2:0] -> alc_selftest (SystemVerilog) ------------------------------------> |  alc_mux  |--- TP (tester, 0.9 V)
+                ^      pass[5:0]                    RREN, WEN                    +-----+-----+
+                |                                                                      | CMP
+                +---- above_lo, above_hi <---- alc_window (6/7 and 8/7 of RR) <-------+
+```
+
+## Results
+
+Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
+R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C), from the schematics with
+junction areas and estimated wire loads; no layout is extracted yet. Mismatch
+rows use 30 fixed-seed samples at tt. Figures come from `make test` (the
+`signoff run` that CI makes), RESULTS_RUN.
+
+RESULTS_TABLE
+
+The specification's rows for the model, the logic bench, the flow and the
+silicon estimate are on the open list, `signoff/pending`, with everything else
+that is not built yet.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make top` | the main job: the whole circuit with the sequencer in d_cosim at tt (power-up, idle, self-test) |
+| `make test` | builds the sequencer and runs `signoff run` on each configuration in `signoff/`, as CI does |
+
+The project needs `signoff`, the sign-off command installed on this machine
+(`signoff help`), with ngspice 45 (d_cosim with Icarus), Icarus Verilog 13 and
+the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is on the open list in `signoff/pending`, which CI prints.
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| alc_reference | spice/alc_reference.spice | VDD VSS PB PC SU |
+| alc_startup | spice/alc_startup.spice | VDD VSS PB SU RDY |
+| alc_fanout | spice/alc_fanout.spice | VDD VSS PB PC RREN RREN_B OUT0..OUT5 RR |
+| alc_core | spice/alc_core.spice | VDD VSS RREN RREN_B RDY OUT0..OUT5 RR |
+| alc_receiver | spice/alc_receiver.spice | IN RET VSS |
+| alc_mux | spice/alc_mux.spice | VDD VSS RET0..RET5 RR SEL0..SEL6 TPEN CMPEN TP CMP |
+| alc_window | spice/alc_window.spice | VDD VSS EN CMP RR ABOVE_LO ABOVE_HI |
+| alc_line | spice/alc_line.spice | A B VSS (estimated 1.5 mm met2 line) |
+| alcbiastree | spice/alcbiastree.spice | analog top: VDD VSS, logic-side pins, FAR0..5, IN0..5, TP |
+| alc_selftest | rtl/alc_selftest.sv | clk rdy start msel[2:0] above_lo above_hi, pass[5:0] sel[6:0] tp_en cmp_en rr_en win_en |
+| alc_logic | spice/alc_logic.spice | d_cosim wrapper of alc_selftest with 5 ns bridges and sky130_fd_sc_hd buffers |
+
+The consumer must copy IN with the receiver's own self-cascoded pair (lower
+nfet W 4 um L 16 um, upper nfet W 16 um L 1 um, both gates on IN). A plain nfet
+matched to the lower device reads high, because the lower device works at a
+drain voltage of about 0.12 V.
+
+The sequencer has a `win_en` output beyond the plan's port list. It enables the
+window comparator during a run, and `alc_logic` brings it out as WEN.
+
+## Files
+
+- `spice/`: one block a file; `benches/`: plain ngspice decks, with shared
+  fixtures in `benches/common/`; `rtl/`: the sequencer.
+- `signoff/`: the locked limits (an unchanged copy), the configuration with
+  the cells, benches and project rows, and the open list.
+- `doc/design_review.rst`: the review's findings and what covers them;
+  `doc/failures/`: a note for each design failure met on the way.
+- `model/`, `tb/`, `flow/`, `layout/` and `tests/` will hold the model, the
+  logic bench, the flow script, the drawn core and the planted faults.
+
+The wire loads are estimates: the kit's res_generic_m2 for each line's
+resistance and a plain capacitor of 75 fF at each end, since the kit has no
+wire capacitor device.
