@@ -1,62 +1,70 @@
 alc_window thresholds, enable-off current and settling
 
 .param vdd=1.8
-.param vgmid=0 vghigh=0 vglow=0
+.param gate_middle=0 gate_above=0 gate_below=0
+
+* Trapezoidal integration rings by about 400 nA on the supply ammeter while the block is off.
+.option method=gear
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vblock vdd vdd_block 0
 vhalf half 0 {vdd/2}
 
-* BLOCK
+* BLOCK AND ITS LOADS
 xdut vdd_block 0 en cmp rr above_lo above_hi alc_window
-
-* LOADS
-xbuflo above_lo 0 0 vdd vdd qlo sky130_fd_sc_hd__buf_2
-xbufhi above_hi 0 0 vdd vdd qhi sky130_fd_sc_hd__buf_2
+xbufferlo above_lo 0 0 vdd vdd logic_lo sky130_fd_sc_hd__buf_2
+xbufferhi above_hi 0 0 vdd vdd logic_hi sky130_fd_sc_hd__buf_2
 
 * ENABLE
-venable ensource 0 dc {vdd} pwl(0 0 20u 0 20.005u {vdd} 230u {vdd} 230.005u 0)
-renable ensource en 1k
+* The DC value holds EN high for the threshold sweep. The transient starts from the waveform, with EN low.
+venable enable_source 0 dc {vdd} pwl(0 0 20u 0 20.005u {vdd} 230u {vdd} 230.005u 0)
+renable enable_source en 1k
 
 * OBSERVED CURRENT
-vgate gsource 0 dc 0 pwl(0 0 60u 0 60.01u {vgmid} 100u {vgmid} 100.01u {vghigh} 140u {vghigh} 140.01u {vgmid}
-+ 180u {vgmid} 180.01u {vglow} 220u {vglow} 220.01u 0)
-rgate gsource gobs 100k
-vobs cmp dobs 0
-xobsup dobs gobs mobs 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xobslow mobs gobs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Self-cascoded like the receiver's replica: lower 2/8, upper 8/1. The current appears 40 us after EN
+* rises, as in the first slot of a self-test, then steps to 1.3, 1.0 and 0.7 of RR and is switched off
+* before EN falls. The gate levels come from the sweep at the same corner.
+vgate gate_source 0 dc 0 pwl(0 0 60u 0 60.01u {gate_middle} 100u {gate_middle} 100.01u {gate_above}
++ 140u {gate_above} 140.01u {gate_middle} 180u {gate_middle} 180.01u {gate_below} 220u {gate_below} 220.01u 0)
+rgate gate_source observed_gate 100k
+vobserved cmp observed_drain 0
+xobservedupper observed_drain observed_gate observed_middle 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xobservedlower observed_middle observed_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REFERENCE REPLICA
-xrrres pb 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=1150
-xrrdiode pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrr1 rrsource pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrr2 rrsource pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrr3 rrsource pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrr4 rrsource pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrr5 rrsource pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vrr rrsource rr 0
+* Five 1/8 pfet units mirror a 5/8 diode fed by about 2.6 Mohm, giving RR near 260 nA at tt
+* (167 nA at ss_cold and 382 nA at ff_hot, a wider spread than the fan-out's).
+xrrresistor rr_bias 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=1150
+xrrdiode rr_bias rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrrunit1 rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrunit2 rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrunit3 rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrunit4 rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrunit5 rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vrr rr_source rr 0
 
 .control
 set num_threads=1
-save v(above_lo) v(above_hi) v(half) v(gsource) i(vobs) i(vrr) i(vblock) v(cmp) v(rr) v(xdut.lo) v(xdut.hi)
+save v(above_lo) v(above_hi) v(half) v(gate_source) i(vobserved) i(vrr) i(vblock) v(cmp) v(rr)
 
 * THRESHOLDS
+* A 50 uV gate step moves the observed current by about 0.15%, so each trip is read to that.
 dc vgate 0.3 0.75 0.05m
-let ratio = i(vobs)/i(vrr)
+let ratio = i(vobserved)/i(vrr)
 meas dc lo_ratio find ratio when v(above_lo)=v(half) rise=1
 meas dc hi_ratio find ratio when v(above_hi)=v(half) rise=1
-meas dc gate_mid find v(gsource) when ratio=1.0 rise=1
-meas dc gate_high find v(gsource) when ratio=1.3 rise=1
-meas dc gate_low find v(gsource) when ratio=0.7 rise=1
-meas dc rr_na find i(vrr) when ratio=1.0 rise=1
-let rr_na = rr_na*1e9
+meas dc middle find v(gate_source) when ratio=1.0 rise=1
+meas dc above find v(gate_source) when ratio=1.3 rise=1
+meas dc below find v(gate_source) when ratio=0.7 rise=1
+meas dc rr_current find i(vrr) when ratio=1.0 rise=1
+let rr_na = rr_current*1e9
 print rr_na
 
 * STEPS AND ENABLE
-alterparam vgmid = $&gate_mid
-alterparam vghigh = $&gate_high
-alterparam vglow = $&gate_low
+alterparam gate_middle = $&middle
+alterparam gate_above = $&above
+alterparam gate_below = $&below
 reset
 tran 20n 400u
 meas tran appear when v(above_lo)=v(half) rise=1 from=60u

@@ -1,49 +1,88 @@
+* SINK UNIT
+* The lower device sets the current and its matching (3/20 gives a sigma near 0.5% for the 6/7 and 8/7
+* ratios). The upper one is 20 times wider in W/L, so it holds the lower drain at about 0.1 V whatever
+* the unit's drain does, because a weak-inversion nfet_01v8 alone has an Early voltage near 10 V.
 .subckt alc_window_unit D G S
-XLOW M G S S sky130_fd_pr__nfet_01v8 w=2.0 l=20.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUP D G M S sky130_fd_pr__nfet_01v8 w=4.0 l=2.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
+XLOWER MIDDLE G S S sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUPPER D G MIDDLE S sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends alc_window_unit
 
 .subckt alc_window VDD VSS EN CMP RR ABOVE_LO ABOVE_HI
-XPD1 CMP CMP VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=20.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPL1 LO CMP VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=20.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPH1 HI CMP VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=20.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRD1 GATE GATE VSS alc_window_unit
-XRD2 GATE GATE VSS alc_window_unit
-XRD3 GATE GATE VSS alc_window_unit
-XRD4 GATE GATE VSS alc_window_unit
-XRD5 GATE GATE VSS alc_window_unit
-XRD6 GATE GATE VSS alc_window_unit
-XRD7 GATE GATE VSS alc_window_unit
-XSL1 LO GATE VSS alc_window_unit
-XSL2 LO GATE VSS alc_window_unit
-XSL3 LO GATE VSS alc_window_unit
-XSL4 LO GATE VSS alc_window_unit
-XSL5 LO GATE VSS alc_window_unit
-XSL6 LO GATE VSS alc_window_unit
-XSH1 HI GATE VSS alc_window_unit
-XSH2 HI GATE VSS alc_window_unit
-XSH3 HI GATE VSS alc_window_unit
-XSH4 HI GATE VSS alc_window_unit
-XSH5 HI GATE VSS alc_window_unit
-XSH6 HI GATE VSS alc_window_unit
-XSH7 HI GATE VSS alc_window_unit
-XSH8 HI GATE VSS alc_window_unit
+
+* OBSERVED CURRENT MIRROR
+* Two fingers of 4/20 a device give a copy sigma near 0.7%. Larger devices slow CMP, which only the
+* observed current charges. At L = 20 the copy moves under 0.1% between the diode's VSG and the trip
+* level, so the pfets need no cascode. One switch feeds all three sources, so its drop is common.
+XSOURCE SOURCE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDIODE1 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDIODE2 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDIODE3 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCOPYLO1 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCOPYLO2 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCOPYLO3 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCOPYHI1 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCOPYHI2 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCOPYHI3 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* REFERENCE REPLICA SWITCH
+XRRN RR EN MIRROR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRRP RR ENB MIRROR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* REFERENCE DIODE, 7 UNITS
+XREF1 MIRROR MIRROR VSS alc_window_unit
+XREF2 MIRROR MIRROR VSS alc_window_unit
+XREF3 MIRROR MIRROR VSS alc_window_unit
+XREF4 MIRROR MIRROR VSS alc_window_unit
+XREF5 MIRROR MIRROR VSS alc_window_unit
+XREF6 MIRROR MIRROR VSS alc_window_unit
+XREF7 MIRROR MIRROR VSS alc_window_unit
+
+* LOW THRESHOLD SINK, 6 UNITS
+XSINKLO1 LOW MIRROR VSS alc_window_unit
+XSINKLO2 LOW MIRROR VSS alc_window_unit
+XSINKLO3 LOW MIRROR VSS alc_window_unit
+XSINKLO4 LOW MIRROR VSS alc_window_unit
+XSINKLO5 LOW MIRROR VSS alc_window_unit
+XSINKLO6 LOW MIRROR VSS alc_window_unit
+
+* HIGH THRESHOLD SINK, 8 UNITS
+XSINKHI1 HIGH MIRROR VSS alc_window_unit
+XSINKHI2 HIGH MIRROR VSS alc_window_unit
+XSINKHI3 HIGH MIRROR VSS alc_window_unit
+XSINKHI4 HIGH MIRROR VSS alc_window_unit
+XSINKHI5 HIGH MIRROR VSS alc_window_unit
+XSINKHI6 HIGH MIRROR VSS alc_window_unit
+XSINKHI7 HIGH MIRROR VSS alc_window_unit
+XSINKHI8 HIGH MIRROR VSS alc_window_unit
+
+* LOW-LEVEL CLAMPS
+* A comparison node that falls to VSS drags the sink units' middle nodes and their large lower gates
+* with it, which costs 3 to 4 us on the next rising edge. These followers hold LOW and HIGH at 0.07 to
+* 0.2 V instead, and are far below threshold once a node is near its trip level.
+XCLAMPLO VDD MIRROR LOW VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCLAMPHI VDD MIRROR HIGH VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ENABLE
+* CMP is pulled to VSS, not to VDD, while the window is off. Once EN rises the pfet diode charges CMP
+* to just above its working level on its own, so an observed current that appears 40 us later moves CMP
+* by 0.25 to 0.4 V rather than by a whole VSG. Both outputs read high from EN rising until MIRROR settles.
 XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRSN RR EN GATE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSP RR ENB GATE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCOFF CMP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLOFF LO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHOFF HI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLOCL VDD GATE LO VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XHICL VDD GATE HI VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLON1 LOB LO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLOP1 LOB LO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLON2 ABOVE_LO LOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLOP2 ABOVE_LO LOB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XHIN1 HIB HI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHIP1 HIB HI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHIN2 ABOVE_HI HIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHIP2 ABOVE_HI HIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends
+XOFFCMP CMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFMIRROR MIRROR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFLO LOW ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFHI HIGH ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* OUTPUTS
+* L = 1 in the first inverters limits their crossover current while a node sits near its trip level.
+* L = 0.5 in the second ones, because pfet_01v8 at L = 0.15 leaks about 20 nA at ff_hot.
+XLOWBN LOWB LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOWBP LOWB LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOWN ABOVE_LO LOWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOWP ABOVE_LO LOWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XHIGHBN HIGHB HIGH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHIGHBP HIGHB HIGH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHIGHN ABOVE_HI HIGHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHIGHP ABOVE_HI HIGHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends alc_window
