@@ -37,12 +37,43 @@ Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
 R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C), from the schematics with
 junction areas and estimated wire loads; no layout is extracted yet. Mismatch
 rows use 30 fixed-seed samples at tt. Figures come from `make test` (the
-`signoff run` that CI makes), RESULTS_RUN.
+`signoff run` that CI makes), made by `bash .ci/run` in a fresh clone of commit 01ccc9b, whose verdict was SIGNOFF OPEN (only the open rows below failed).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Each delivered branch current, into its local diode | at least 160, at most 380 | 187.02 | nA | ss_cold | 187.02 | 328.96 | met on the schematic |
+| Each branch current at typical and 27 C, untrimmed | at least 237.5, at most 262.5 | 241.44 | nA | tt | 241.44 | 241.44 | met on the schematic |
+| Supply current less the delivered outputs, self-test idle | at most 500 | 157.82 | nA | tt | 157.82 | 157.82 | met on the schematic |
+| Branch-to-branch mismatch, sigma of the pair difference over mean | at most 3 | 1.6985 | % | tt, sigma of 30 samples | 1.6985 | 1.6985 | met on the schematic |
+| Change of each branch across 1.62 to 1.98 V | at most 5 | 0.94951 | % | ss_cold | 0.44684 | 0.94951 | met on the schematic |
+| Time after a 10 us supply ramp until every branch stays within 10% of its final value | at most 500 | 28.036 | us | ss_cold | 22.744 | 28.036 | met on the schematic |
+| Test-pin copy against the branch it mirrors, pin at 0.9 V | at most 3 | 0.1909 | % | ff_hot | 0.1371 | 0.1909 | met on the schematic |
+| Whole circuit with the sequencer: pass bits set after power-up and self-test, typical corner | at least 6 | 6 |  | tt | 6 | 6 | met on the schematic |
+| Whole circuit with the sequencer: pass bits set after power-up and self-test | at least 6 | 6 |  | tt | 6 | 6 | met on the schematic |
+| Clock cycles from start until all six pass bits are set, fault-free | at most 64 | 55.501 | cycles | tt | 55.5 | 55.501 | met on the schematic |
+| Self-test fails the one branch held low, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Level at which the faulty branch is held, against its fault-free value | at most 70 | 68.765 | % | ff_hot | 68.012 | 68.765 | met on the schematic |
+| Self-test fails the one branch held high, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Level at which the faulty branch is held, against its fault-free value | at least 130 | 131.05 | % | ff_hot | 131.05 | 132.47 | met on the schematic |
+| Local diode gm across 0 to 70 C against its 27 C value | at most 10 | 12.182 | % | tt | 12.182 | 12.182 | missed on the schematic (stretch) |
+| Real-number model against the transistors, branch current | at most 3 |  | % |  |  |  | not measured |
+| Self-checking bench and reset test of the sequencer: failures | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Power-up with the start pin already high: pass bits set at the end | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| OTA tail copying IN0 with the receiver's own pair, against branch 0 | at most 3 | 0.26474 | % | ff_hot | 0.023474 | 0.26474 | met on the schematic |
+| Low trip point of the window, observed current over RR (6/7, +-3%) | at least 0.8314, at most 0.8829 | 0.85844 |  | ff_hot | 0.85811 | 0.85844 | met on the schematic |
+| High trip point of the window, observed current over RR (8/7, +-3%) | at least 1.1086, at most 1.1771 | 1.1448 |  | tt | 1.1443 | 1.1448 | met on the schematic |
+| Sigma of the low trip point under mismatch | at most 0.0086 | 0.0076462 |  | tt, sigma of 30 samples | 0.0076462 | 0.0076462 | met on the schematic |
+| Sigma of the high trip point under mismatch | at most 0.0114 | 0.0099722 |  | tt, sigma of 30 samples | 0.0099722 | 0.0099722 | met on the schematic |
+| Test-pin copy of branch 0 under mismatch, mean +- 3 sigma | at least -3, at most 3 | 2.7674 | % | tt, 3sigma of 30 samples | -2.3894 | 2.7674 | met on the schematic |
+| Fault-free self-test under mismatch: pass bits set, mean over samples | at least 6 | 6 |  | tt, mean of 30 samples | 6 | 6 | met on the schematic |
 
-The specification's rows for the model, the logic bench, the flow and the
-silicon estimate are on the open list, `signoff/pending`, with everything else
+The gm row is a stretch row. Its figure applies the kit's resistor temperature
+coefficient by hand, since ngspice drops it; the plain simulated change is
+1.07%. The specification's rows for the model, the logic bench and the flow
+are not built yet, and stand on the open list, `signoff/pending`, with everything else
 that is not built yet.
 
 ## Use
