@@ -1,5 +1,5 @@
 * SINK UNIT
-* The lower device sets the current and its matching (4/20 gives a sigma near 0.45% for the 6/7 and 8/7
+* The lower device sets the current and its matching (3/20 gives a sigma near 0.5% for the 6/7 and 8/7
 * ratios). The upper one is 20 times wider in W/L, so it holds the lower drain at about 0.1 V whatever
 * the unit's drain does, because a weak-inversion nfet_01v8 alone has an Early voltage near 10 V.
 .subckt alc_window_unit D G S
@@ -16,10 +16,13 @@ XUPPER D G MIDDLE S sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 XSOURCE SOURCE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDIODE1 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDIODE2 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDIODE3 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCOPYLO1 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCOPYLO2 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCOPYLO3 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCOPYHI1 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCOPYHI2 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCOPYHI3 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REFERENCE REPLICA SWITCH
 XRRN RR EN MIRROR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
