@@ -1,5 +1,5 @@
 * SINK UNIT
-* The lower device sets the current and its matching (3/20 gives a sigma near 0.5% for the 6/7 and 8/7
+* The lower device sets the current and its matching (4/20 gives a sigma near 0.45% for the 6/7 and 8/7
 * ratios). The upper one is 20 times wider in W/L, so it holds the lower drain at about 0.1 V whatever
 * the unit's drain does, because a weak-inversion nfet_01v8 alone has an Early voltage near 10 V.
 .subckt alc_window_unit D G S
@@ -10,7 +10,7 @@ XUPPER D G MIDDLE S sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 .subckt alc_window VDD VSS EN CMP RR ABOVE_LO ABOVE_HI
 
 * OBSERVED CURRENT MIRROR
-* Two fingers of 4/20 a device give a copy sigma near 0.7%. Larger devices slow CMP, which only the
+* Three fingers of 4/20 a device give a copy sigma near 0.65%. Larger devices slow CMP, which only the
 * observed current charges. At L = 20 the copy moves under 0.1% between the diode's VSG and the trip
 * level, so the pfets need no cascode. One switch feeds all three sources, so its drop is common.
 XSOURCE SOURCE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,15 +57,15 @@ XSINKHI8 HIGH MIRROR VSS alc_window_unit
 
 * LOW-LEVEL CLAMPS
 * A comparison node that falls to VSS drags the sink units' middle nodes and their large lower gates
-* with it, which costs 3 to 4 us on the next rising edge. These followers hold LOW and HIGH at 0.07 to
-* 0.2 V instead, and are far below threshold once a node is near its trip level.
+* with it, which costs about 4 us on the next rising edge. These followers hold LOW and HIGH at 0.06 to
+* 0.18 V instead, and are far below threshold once a node is near its trip level.
 XCLAMPLO VDD MIRROR LOW VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCLAMPHI VDD MIRROR HIGH VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ENABLE
 * CMP is pulled to VSS, not to VDD, while the window is off. Once EN rises the pfet diode charges CMP
 * to just above its working level on its own, so an observed current that appears 40 us later moves CMP
-* by 0.25 to 0.4 V rather than by a whole VSG. Both outputs read high from EN rising until MIRROR settles.
+* by 0.2 to 0.35 V rather than by a whole VSG. Both outputs read high from EN rising until MIRROR settles.
 XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XOFFCMP CMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
