@@ -13,5 +13,7 @@ meas tran first avg i(VB0) from=180u to=200u
 meas tran last avg i(VB5) from=180u to=200u
 let pair_pct = 200*(first - last)/(first + last)
 print pair_pct
+let branch_na = first*1e9
+print branch_na
 .endc
 .end
