@@ -1,7 +1,7 @@
 CONFIG := signoff/alcbiastree.toml
 VVP := build/alc_selftest.vvp
 
-.PHONY: all top test clean
+.PHONY: all top test clean crossings
 
 all: $(VVP)
 
@@ -22,3 +22,19 @@ test: $(VVP)
 
 clean:
 	rm -rf build
+
+# Crossings of the specification's ranges, run once outside CI
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low ff_cold_high_rc ss_hot_low_rc sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := startup line testpin window top
+
+crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
+
+crossing-%: $(VVP)
+	mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		echo "crossing $* $$corner"; \
+		signoff sim $(CROSSING_CONFIG) $* --corner $$corner --samples 0 \
+			> build/crossings/$*.$$corner.log 2>&1 \
+			|| echo "crossing $* $$corner: signoff sim exited $$?"; \
+	done

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design by reviewers who had only the
 specification and the plan. They worked cases by hand against the kit's model
 cards and Liberty files and simulated nothing. A second reading of the plan
-later added three cases (R1 to R3 below). Every finding is listed with the
-failing case, its severity, what we did about it, and the bench or run that
-covers it. Rows named here are rows of ``signoff/alcbiastree.toml`` or of the
-locked limits it includes.
+later added three cases (R1 to R3 below), and the first chip-to-chip mismatch
+run a fourth (R4). Every finding is listed with the failing case, its
+severity, what we did about it, and the bench or run that covers it. Rows
+named here are rows of ``signoff/alcbiastree.toml`` or of the locked limits it
+includes.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +45,8 @@ locked limits it includes.
        silicon branch can sit near 380 nA while the simulation shows about
        336 nA.
      - serious
-     - Branches are centred at 241 nA at tt (startup bench), leaving
-       simulated 329 nA at ff_hot. The silicon estimate is printed by the
+     - Branches are centred at 245.9 nA at tt (startup bench), leaving
+       simulated 336.9 nA at ff_hot. The silicon estimate is printed by the
        model bench, which is not built yet.
      - startup bench (branch_current, branch_accuracy); the silicon rows are
        on the open list (silicon_range)
@@ -121,3 +122,14 @@ locked limits it includes.
        (lower W 4 um L 16 um, upper W 16 um L 1 um). The top bench loads IN0
        with such a tail.
      - top bench, row ota_tail_copy at every corner
+   * - R4
+     - Chip-to-chip spread of the untrimmed branch. 300 fixed seeds of the
+       mismatch bench at tt gave branch 0 from 214 to 280 nA (sigma 5.1%),
+       so about half of the parts would leave the 237.5 to 262.5 nA band.
+       Every branch copies one W 1 um L 8 um PB diode, which gave 4.3% alone.
+     - serious
+     - PB diode and mirror leg built from sixteen fan-out units each (four
+       strings of four), fan-out units W 2 um L 16 um, pair units 72 um2,
+       resistor re-centred for 245.9 nA at tt (doc/failures note).
+     - mismatch bench, project row branch_spread (sigma over mean of branch 0
+       over 30 fixed seeds at tt, at most 1.6%)
