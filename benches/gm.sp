@@ -1,6 +1,4 @@
 alcbiastree local diode gm at 0, 27 and 70 C, typical process
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 
 VSUP vsup 0 {vdd}

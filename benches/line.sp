@@ -1,6 +1,4 @@
 alcbiastree line regulation: branches at 1.62 V and at 1.98 V after a transient start
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The supply starts at the bottom of its range and moves slowly to the top,
 * at each corner's process and temperature.

@@ -1,6 +1,4 @@
 alcbiastree branch mismatch: one sample of branches 0 and 5
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 
 VSUP vsup 0 PWL(0 0 10u {vdd})

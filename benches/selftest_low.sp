@@ -1,6 +1,4 @@
 alcbiastree self-test with branch 2 held near 69% of its fault-free value
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 vtp=0.9
 
 * TESTER PINS

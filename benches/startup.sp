@@ -1,6 +1,4 @@
 alcbiastree start-up: 10 us supply ramp, branches into their local diodes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 
 VSUP vsup 0 PWL(0 0 10u {vdd})

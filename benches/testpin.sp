@@ -1,6 +1,4 @@
 alcbiastree test-pin copy: each msel code in turn, tester holding TP at vtp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 vtp=0.9
 
 * TESTER PINS
