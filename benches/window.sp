@@ -49,22 +49,45 @@ set num_threads=1
 save v(above_lo) v(above_hi) v(half) v(gate_source) i(vobserved) i(vrr) i(vblock) v(cmp) v(rr)
 
 * THRESHOLDS
-* A 50 uV gate step moves the observed current by about 0.15%, so each trip is read to that.
-dc vgate 0.3 0.75 0.05m
+* A 50 uV gate step moves the observed current by about 0.15%, so each trip is read to that. A 1 mV
+* sweep finds both trips, and a 50 uV sweep over 2 mV around each one reads it. Every sweep starts on
+* the grid of 50 uV steps from 0.3 V, so the fine points are those of one 50 uV sweep over the range.
+dc vgate 0.3 0.75 1m
 let ratio = i(vobserved)/i(vrr)
-meas dc lo_ratio find ratio when v(above_lo)=v(half) rise=1
-meas dc hi_ratio find ratio when v(above_hi)=v(half) rise=1
 meas dc middle find v(gate_source) when ratio=1.0 rise=1
 meas dc above find v(gate_source) when ratio=1.3 rise=1
 meas dc below find v(gate_source) when ratio=0.7 rise=1
 meas dc rr_current find i(vrr) when ratio=1.0 rise=1
 let rr_na = rr_current*1e9
 print rr_na
+meas dc low_gate find v(gate_source) when v(above_lo)=v(half) rise=1
+meas dc high_gate find v(gate_source) when v(above_hi)=v(half) rise=1
+
+* Vectors stay in their own plot, so carry the levels in variables.
+set gate_middle = $&middle
+set gate_above = $&above
+set gate_below = $&below
+let low_from = 0.3 + 1m*floor((low_gate - 0.3)/1m) - 0.5m
+let low_to = low_from + 2m
+let high_from = 0.3 + 1m*floor((high_gate - 0.3)/1m) - 0.5m
+let high_to = high_from + 2m
+set low_from = $&low_from
+set low_to = $&low_to
+set high_from = $&high_from
+set high_to = $&high_to
+
+dc vgate $low_from $low_to 50u
+let ratio = i(vobserved)/i(vrr)
+meas dc lo_ratio find ratio when v(above_lo)=v(half) rise=1
+
+dc vgate $high_from $high_to 50u
+let ratio = i(vobserved)/i(vrr)
+meas dc hi_ratio find ratio when v(above_hi)=v(half) rise=1
 
 * STEPS AND ENABLE
-alterparam gate_middle = $&middle
-alterparam gate_above = $&above
-alterparam gate_below = $&below
+alterparam gate_middle = $gate_middle
+alterparam gate_above = $gate_above
+alterparam gate_below = $gate_below
 reset
 tran 20n 400u
 meas tran appear when v(above_lo)=v(half) rise=1 from=60u
