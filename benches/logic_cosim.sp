@@ -1,6 +1,4 @@
 alc_logic in d_cosim: start held through reset, one clean run, one run with slot 3 high
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/alc_logic.spice
 
 .param vdd=1.8

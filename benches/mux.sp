@@ -1,97 +1,128 @@
-alc_mux observation mux bench
+alc_mux observation mux: switch drops, RR into the test pin and open-switch leakage
+.include spice/alc_line.spice
+.param vdd=1.8 vtp=0.9
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include spice/alc_mux.spice
+* SUPPLY, 10 US RAMP
+VSUP vsup 0 PWL(0 0 10u {vdd})
+RSUP vsup vdd 2
+VMUXDD vdd vdd_mux 0
 
-.param vdd=1.8
-.param vtp=0.9
-.param edge=5n
+* CORE, LINES AND RECEIVERS
+* The mux sees its real sources: the receivers' replicas at the far end of the
+* return lines, and the fan-out's RR replica behind its own RREN switch.
+XCORE vdd 0 rren rren_b rdy out0 out1 out2 out3 out4 out5 rr alc_core
+XRDY rdy 0 0 vdd vdd rdy_logic sky130_fd_sc_hd__buf_2
 
-* SUPPLY
-Vdd vdd 0 {vdd}
-Vidd vdd vdd_mux 0
+XOUTLINE0 out0 in0 0 alc_line
+XOUTLINE1 out1 in1 0 alc_line
+XOUTLINE2 out2 in2 0 alc_line
+XOUTLINE3 out3 in3 0 alc_line
+XOUTLINE4 out4 in4 0 alc_line
+XOUTLINE5 out5 in5 0 alc_line
+
+XRX0 in0 retfar0 0 alc_receiver
+XRX1 in1 retfar1 0 alc_receiver
+XRX2 in2 retfar2 0 alc_receiver
+XRX3 in3 retfar3 0 alc_receiver
+XRX4 in4 retfar4 0 alc_receiver
+XRX5 in5 retfar5 0 alc_receiver
+
+XRETLINE0 retfar0 ret0 0 alc_line
+XRETLINE1 retfar1 ret1 0 alc_line
+XRETLINE2 retfar2 ret2 0 alc_line
+XRETLINE3 retfar3 ret3 0 alc_line
+XRETLINE4 retfar4 ret4 0 alc_line
+XRETLINE5 retfar5 ret5 0 alc_line
 
 * MUX UNDER TEST
-Xmux vdd_mux 0 ret0 ret1 ret2 ret3 ret4 ret5 rr
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen tp cmp alc_mux
+* Ammeters on the ports that carry the observed current.
+VRET0 ret0 ret0_mux 0
+VRR rr rr_mux 0
+VCMP cmp cmp_mux 0
+XMUX vdd_mux 0 ret0_mux ret1 ret2 ret3 ret4 ret5 rr_mux sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen
++ tp cmp_mux alc_mux
 
-* REPLICA BIAS
-* The bias diode is a copy of the self-cascoded replica, so every replica mirrors its 250 nA.
-* The resistor length follows vdd to hold that current over the supply range.
-XRbias vdd nb 0 sky130_fd_pr__res_xhigh_po w=0.35 l={543*(vdd-0.62)}
-XMdl nbm nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdu nb nb nbm 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* WINDOW ON CMP AND RR
+XWIN vdd 0 wen cmp rr above_lo above_hi alc_window
+XBLO above_lo 0 0 vdd vdd lo_logic sky130_fd_sc_hd__buf_2
+XBHI above_hi 0 0 vdd vdd hi_logic sky130_fd_sc_hd__buf_2
 
-* BRANCH REPLICAS
-Vret0 ret0 ret0_meter 0
-XM0l m0 nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM0u ret0_meter nb m0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM1l m1 nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1u ret1 nb m1 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2l m2 nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2u ret2 nb m2 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM3l m3 nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3u ret3 nb m3 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4l m4 nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4u ret4 nb m4 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM5l m5 nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM5u ret5 nb m5 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* REFERENCE SOURCE ON RR
-* A spare replica sinks 250 nA from a self-cascoded pfet diode, which the RR pair mirrors.
-XMfl mf nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfu pb nb mf 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMpdl pbm pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpdu pb pb pbm vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMprl prm pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpru rr pb prm vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* TEST PIN
-Vtp tp_src 0 {vtp}
-Rtp tp_src tp 5k
-Ctp tp 0 5p
-
-* WINDOW INPUT ON CMP
-XMcmp cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* TESTER ON TP, HELD AT VTP THROUGH 5 KOHM AND 5 PF
+VTESTER tester 0 {vtp}
+VTP tester tpwire 0
+RTP tpwire tp 5k
+CTP tp 0 5p
 
 * SELECT DRIVE
-* Phases of 20 us: all open, SEL0 to TP, SEL6 to TP, SEL0 to CMP.
-Vsel0 sel0_src 0 PWL(0 0 20u 0 {20u+edge} {vdd} 40u {vdd} {40u+edge} 0 60u 0 {60u+edge} {vdd})
-Vsel6 sel6_src 0 PWL(0 0 40u 0 {40u+edge} {vdd} 60u {vdd} {60u+edge} 0)
-Vtpen tpen_src 0 PWL(0 0 20u 0 {20u+edge} {vdd} 60u {vdd} {60u+edge} 0)
-Vcmpen cmpen_src 0 PWL(0 0 60u 0 {60u+edge} {vdd})
-Rsel0 sel0_src sel0 1k
-Rsel6 sel6_src sel6 1k
-Rtpen tpen_src tpen 1k
-Rcmpen cmpen_src cmpen 1k
-Rsel1 sel1 0 1k
-Rsel2 sel2 0 1k
-Rsel3 sel3 0 1k
-Rsel4 sel4 0 1k
-Rsel5 sel5 0 1k
+* The sequencer's output buffers, fed with 5 ns edges. All switches are open
+* for 10 us between steps, as between two codes of the sequencer.
+*   60 us   branch 0 to TP (observe, msel = 0)
+*   100 us  RR to TP, RREN high (observe, msel = 6)
+*   140 us  RREN and WEN high (warm-up of the self-test)
+*   150 us  branch 0 to CMP (self-test slot 0)
+VSEL0 sel0_a 0 PWL(0 0 60u 0 60.005u {vdd} 90u {vdd} 90.005u 0 150u 0 150.005u {vdd})
+VSEL6 sel6_a 0 PWL(0 0 100u 0 100.005u {vdd} 130u {vdd} 130.005u 0)
+VTPEN tpen_a 0 PWL(0 0 60u 0 60.005u {vdd} 90u {vdd} 90.005u 0 100u 0 100.005u {vdd} 130u {vdd} 130.005u 0)
+VCMPEN cmpen_a 0 PWL(0 0 150u 0 150.005u {vdd})
+VRREN rren_a 0 PWL(0 0 100u 0 100.005u {vdd} 130u {vdd} 130.005u 0 140u 0 140.005u {vdd})
+VWEN wen_a 0 PWL(0 0 140u 0 140.005u {vdd})
 
-* Tight tolerances: at the defaults the transient currents carry about 1 nA of
-* numerical noise, which swamps the leakage reading.
-.options reltol=1e-5 abstol=1e-15 chgtol=1e-17 method=gear
-.tran 20n 80u
+XOSEL0 sel0_a 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_2
+XOSEL1 0 0 0 vdd vdd sel1 sky130_fd_sc_hd__buf_2
+XOSEL2 0 0 0 vdd vdd sel2 sky130_fd_sc_hd__buf_2
+XOSEL3 0 0 0 vdd vdd sel3 sky130_fd_sc_hd__buf_2
+XOSEL4 0 0 0 vdd vdd sel4 sky130_fd_sc_hd__buf_2
+XOSEL5 0 0 0 vdd vdd sel5 sky130_fd_sc_hd__buf_2
+XOSEL6 sel6_a 0 0 vdd vdd sel6 sky130_fd_sc_hd__buf_2
+XOTPEN tpen_a 0 0 vdd vdd tpen sky130_fd_sc_hd__buf_2
+XOCMPEN cmpen_a 0 0 vdd vdd cmpen sky130_fd_sc_hd__buf_2
+XORREN rren_a 0 0 vdd vdd rren sky130_fd_sc_hd__buf_2
+XORRENB rren_a 0 0 vdd vdd rren_b sky130_fd_sc_hd__inv_2
+XOWEN wen_a 0 0 vdd vdd wen sky130_fd_sc_hd__buf_2
 
-* FIGURES
-.meas tran supply_a find i(Vidd) at=19u
-.meas tran tp_a find i(Vtp) at=39u
-.meas tran ret0_a find i(Vret0) at=39u
-.meas tran ret_v find v(ret0) at=39u
-.meas tran tp_v find v(tp) at=39u
-.meas tran rr_a find i(Vtp) at=59u
-.meas tran rr_v find v(rr) at=59u
-.meas tran tp6_v find v(tp) at=59u
-.meas tran ret_cmp_v find v(ret0) at=79u
-.meas tran cmp_v find v(cmp) at=79u
-.meas tran tp_na param='-tp_a*1e9'
-.meas tran leak_na param='-(tp_a+ret0_a)*1e9'
-.meas tran ret_drop_v param='tp_v-ret_v'
-.meas tran rr_tp_na param='rr_a*1e9'
-.meas tran rr_drop_v param='rr_v-tp6_v'
-.meas tran cmp_drop_v param='cmp_v-ret_cmp_v'
-.meas tran supply_na param='supply_a*1e9'
+.control
+save v(tp) v(ret0_mux) v(rr_mux) v(cmp_mux) i(VTP) i(VRET0) i(VRR) i(VCMP) i(VMUXDD)
+tran 1u 180u
+
+* IDLE, ALL SWITCHES OPEN
+meas tran idle_a avg i(VMUXDD) from=50u to=60u
+let supply_na = idle_a*1e9
+print supply_na
+
+* BRANCH 0 TO TP
+* What enters from TP and does not reach RET0 leaks out of the bus through an open switch.
+meas tran pin_branch_a avg i(VTP) from=80u to=90u
+meas tran line_branch_a avg i(VRET0) from=80u to=90u
+meas tran pin_branch_v avg v(tp) from=80u to=90u
+meas tran line_branch_v avg v(ret0_mux) from=80u to=90u
+let tp_na = pin_branch_a*1e9
+print tp_na
+let leak_na = abs(pin_branch_a + line_branch_a)*1e9
+print leak_na
+let ret_drop_v = pin_branch_v - line_branch_v
+print ret_drop_v
+
+* RR TO TP
+meas tran pin_rr_a avg i(VTP) from=120u to=130u
+meas tran source_rr_a avg i(VRR) from=120u to=130u
+meas tran pin_rr_v avg v(tp) from=120u to=130u
+meas tran source_rr_v avg v(rr_mux) from=120u to=130u
+let rr_tp_na = -pin_rr_a*1e9
+print rr_tp_na
+let leak_na = abs(pin_rr_a + source_rr_a)*1e9
+print leak_na
+let rr_drop_v = source_rr_v - pin_rr_v
+print rr_drop_v
+
+* BRANCH 0 TO CMP
+meas tran window_cmp_a avg i(VCMP) from=170u to=180u
+meas tran line_cmp_a avg i(VRET0) from=170u to=180u
+meas tran window_cmp_v avg v(cmp_mux) from=170u to=180u
+meas tran line_cmp_v avg v(ret0_mux) from=170u to=180u
+let leak_na = abs(window_cmp_a + line_cmp_a)*1e9
+print leak_na
+let cmp_drop_v = window_cmp_v - line_cmp_v
+print cmp_drop_v
+.endc
 
 .end
