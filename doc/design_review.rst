@@ -64,8 +64,8 @@ includes.
      - minor
      - Decoder gated by the synchronised start; each handover leaves one
        cycle with every switch open; every output comes from a flop.
-     - overlap_ns of benches/logic_cosim.sp, run by hand at three corners
-       (0 ns); the assertion in the logic bench is open
+     - logic_cosim bench, row switch_overlap at every corner (0 ns); the
+       assertion in the logic bench is open
    * - 6
      - A free-running clock on about 30 flops costs about 80 nA, which a
        d_cosim run cannot show.
@@ -76,14 +76,16 @@ includes.
      - Five open branch switches leak 1 to 3 nA into TP at ff_hot.
      - minor
      - Branch switch nfets at L 0.5 um, SEL6 and TPEN pfets at L 0.25 um.
-     - testpin at ff_hot; the mux deck read 0.04 nA at ff_hot by hand
+     - testpin at ff_hot; mux bench, row mux_leakage at every corner
+       (0.05 nA at ff_hot)
    * - 8
      - RR into TP at ss_cold, msel 6: the nfet halves of SEL6 and TPEN are
        off, so the pfets need more headroom than planned.
      - minor
      - Those pfets are W 6 um, L 0.25 um (about 80 mV at ss_cold in the mux
        deck); the RR switch in the fan-out is a transmission gate.
-     - testpin bench prints rr_na at every corner
+     - testpin bench prints rr_na at every corner; mux bench, row
+       mux_rr_drop (72 mV at ss_cold against 0.45 V)
    * - 9
      - Switching RR at its gates lifts PB and cuts every branch for several
        us.
