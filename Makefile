@@ -1,7 +1,10 @@
 CONFIG := signoff/alcbiastree.toml
 VVP := build/alc_selftest.vvp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+PICTURES := $(patsubst layout/%.tcl,doc/%_layout.png,$(wildcard layout/*.tcl))
 
-.PHONY: all top test clean
+.PHONY: all top layout pictures test clean
 
 all: $(VVP)
 
@@ -9,12 +12,29 @@ $(VVP): rtl/alc_selftest.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# Layouts, one Magic script a cell
+# Each script writes build/layout/CELL.gds for its own name. Magic exits
+# without an error code when a script fails, so the old file is removed first
+# and its absence fails the rule.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -f $@
+
+# Layout pictures for the docs, not part of the test
+pictures: $(PICTURES)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $*
+
 # Main job: the whole circuit with the sequencer at the typical corner
 top: $(VVP)
 	signoff sim $(CONFIG) top --corner tt
 
 # Sign-off of every configuration, as CI runs it
-test: $(VVP)
+test: $(VVP) layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
