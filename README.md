@@ -81,13 +81,20 @@ that is not built yet.
 | Command | What it does |
 |---|---|
 | `make top` | the main job: the whole circuit with the sequencer in d_cosim at tt (power-up, idle, self-test) |
-| `make test` | builds the sequencer and runs `signoff run` on each configuration in `signoff/`, as CI does |
+| `make test` | builds the sequencer and the layouts and runs `signoff run` on each configuration in `signoff/`, as CI does |
+| `make crossings` | runs each block's shortest bench once at the crossings in `crossings/crossings.toml`, outside CI |
+
+One bench at one corner runs with
+`signoff sim signoff/alcbiastree.toml BENCH --corner CORNER` (add
+`--samples 0` to leave out the mismatch samples). Its deck, log and figures
+land under `build/signoff/`.
 
 The project needs `signoff`, the sign-off command installed on this machine
-(`signoff help`), with ngspice 45 (d_cosim with Icarus), Icarus Verilog 13 and
-the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the open list in `signoff/pending`, which CI prints.
+(`signoff help`), with ngspice 45 (d_cosim with Icarus), Icarus Verilog 13,
+Magic and Netgen for the layouts, and the sky130A kit under `$PDK_ROOT`. The
+last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is on the open list in
+`signoff/pending`, which CI prints.
 
 ## Blocks
 
