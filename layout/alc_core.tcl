@@ -1,0 +1,674 @@
+# Run from the project root by make layout; writes build/layout/alc_core.gds.
+
+# HELPERS
+# Every coordinate is in um, snapped to the 5 nm grid.
+proc q {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0}} {
+    if {$width == 0} {set width [dict get {m1 0.23 m2 0.26 m3 0.34 m4 0.4} $layer]}
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0}} {
+    if {$width == 0} {set width [dict get {m1 0.23 m2 0.26 m3 0.38 m4 0.4} $layer]}
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Vias are drawn by the kit's own contact procedures at their minimum size.
+proc via {kind x y} {
+    set size [dict get {via1 0.26 via2 0.28 via3 0.32} $kind]
+    set half [expr {$size / 2.0}]
+    setbox [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
+}
+
+proc mcon {x y {width 0.17} {height 0.17}} {
+    setbox [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    sky130::mcon_draw
+}
+
+# Vias from one metal up to another, stacked at one point
+proc stack {x y from to} {
+    set kinds {via1 via2 via3}
+    for {set level $from} {$level < $to} {incr level} {
+        via [lindex $kinds [expr {$level - 1}]] $x $y
+    }
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [q $x]um [q $y]um
+}
+
+proc port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# DEVICES
+# Each device is its own cell, centred on its origin and drawn by the kit's
+# generator with its own guard ring. Abutted rings of equal cells overlap
+# exactly and merge. The pin offsets below follow the generator's rules:
+# diffusion contacts sit 0.145 um from the gate, poly contacts 0.275 um
+# (nfet) or 0.32 um (pfet) beyond the diffusion, and the ring 0.51 um beyond.
+array set geom {}
+
+proc device {name kind w l} {
+    set type [dict get {p sky130_fd_pr__pfet_01v8 n sky130_fd_pr__nfet_01v8} $kind]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set params [dict merge [sky130::${type}_defaults] [list w $w l $l]]
+    sky130::${type}_draw $params
+    set poly [dict get {p 0.32 n 0.275} $kind]
+    set gate [expr {$w / 2.0 + $poly}]
+    set ::geom($name) [dict create \
+        sd [expr {$l / 2.0 + 0.145}] \
+        sdh [expr {max($w / 2.0, 0.21)}] \
+        gy $gate \
+        gx [expr {max($l / 2.0 - 0.02, 0.145)}] \
+        rx [expr {$l / 2.0 + 0.715}] \
+        ry [expr {$gate + 0.51}]]
+}
+
+proc g {name key} {
+    return [dict get $::geom($name) $key]
+}
+
+# x of a diffusion contact strip, side -1 (left) or 1 (right)
+proc strip {name x side} {
+    return [expr {$x + $side * [g $name sd]}]
+}
+
+# Via1 onto a diffusion strip; short devices get a pad outside the strip,
+# since their two strips are too close for two via pads.
+proc strip_via {name x y side {dy 0}} {
+    set sd [g $name sd]
+    set at [expr {$x + $side * max($sd, 0.45)}]
+    if {$sd < 0.45} {
+        rect m1 [expr {$x + $side * ($sd - 0.115)}] [expr {$y + $dy - 0.13}] \
+            [expr {$at + $side * 0.18}] [expr {$y + $dy + 0.13}]
+    }
+    via via1 $at [expr {$y + $dy}]
+    return $at
+}
+
+# Via1 onto the top (1) or bottom (-1) gate contact
+proc gate_via {name x y {side 1}} {
+    via via1 $x [expr {$y + $side * [g $name gy]}]
+}
+
+# One gate strap along a row of equal devices
+proc gate_line {name y x1 x2 {side 1}} {
+    set gx [g $name gx]
+    hwire m1 [expr {$y + $side * [g $name gy]}] [expr {$x1 - $gx}] [expr {$x2 + $gx}]
+}
+
+# Strap from a diffusion strip to its own gate contact (a diode)
+proc diode_strap {name x y side {top 1}} {
+    set xs [strip $name $x $side]
+    set gy [expr {$y + $top * [g $name gy]}]
+    rect m1 [expr {$xs - 0.115}] [expr {$y + $top * ([g $name sdh] - 0.3)}] \
+        [expr {$xs + 0.115}] [expr {$gy + $top * 0.115}]
+    rect m1 $xs [expr {$gy - 0.115}] [expr {$x + $side * ([g $name gx] - 0.1)}] [expr {$gy + 0.115}]
+}
+
+# The generator's poly contacts on a 0.15 um gate are under the metal1 area
+# rule, so both get a longer strip.
+proc gate_pads {name x y} {
+    foreach side {-1 1} {
+        hwire m1 [expr {$y + $side * [g $name gy]}] [expr {$x - 0.25}] [expr {$x + 0.25}]
+    }
+}
+
+# Strap across two abutted rings between facing strips; the ring is tied
+# to the strap where it is a supply.
+proc jumper {name xb y {tie 0} {height 0.8}} {
+    set reach [expr {[g $name rx] - [g $name sd] + 0.115}]
+    rect m1 [expr {$xb - $reach}] [expr {$y - $height}] [expr {$xb + $reach}] [expr {$y + $height}]
+    if {$tie} {
+        mcon $xb [expr {$y - $height / 2.0}] 0.17 [expr {$height - 0.2}]
+    }
+}
+
+# Dummy: gate, source and drain on one plate, tied to the ring on one side
+proc dummy {name x y {tieside 0}} {
+    set sd [expr {[g $name sd] + 0.115}]
+    set gy [g $name gy]
+    rect m1 [expr {$x - $sd}] [expr {$y + [g $name sdh] - 0.3}] [expr {$x + $sd}] [expr {$y + $gy + 0.115}]
+    if {$tieside != 0} {
+        set xr [expr {$x + $tieside * [g $name rx]}]
+        rect m1 [expr {$x + $tieside * ($sd - 0.2)}] [expr {$y + $gy - 0.115}] \
+            [expr {$xr + $tieside * 0.145}] [expr {$y + $gy + 0.115}]
+        mcon $xr [expr {$y + $gy}]
+    }
+}
+
+
+# Source strip and ring tied together outside the ring, then a via1 and a
+# metal2 run to the supply line at ysupply
+proc supply_tie {name x y side ysupply} {
+    set sd [g $name sd]
+    set xb [expr {$x + $side * [g $name rx]}]
+    set height [expr {min(0.8, [g $name sdh])}]
+    rect m1 [expr {$x + $side * ($sd - 0.115)}] [expr {$y - $height}] \
+        [expr {$xb + $side * 0.6}] [expr {$y + $height}]
+    mcon $xb $y 0.17 [expr {max(0.17, 2 * $height - 0.2)}]
+    set xv [expr {$xb + $side * 0.4}]
+    via via1 $xv $y
+    vwire m2 $xv $y $ysupply
+    via via2 $xv $ysupply
+}
+
+# Ring alone tied on its top (1) or bottom (-1) side, with the via1 set off
+# by dx along the ring
+proc ring_tie {name x y side dx ysupply} {
+    set yr [expr {$y + $side * [g $name ry]}]
+    mcon $x $yr 0.5 0.17
+    hwire m1 $yr $x [expr {$x + $dx}]
+    via via1 [expr {$x + $dx}] $yr
+    vwire m2 [expr {$x + $dx}] $yr $ysupply
+    via via2 [expr {$x + $dx}] $ysupply
+}
+
+device punit p 2 16
+device pcasc p 1 2
+device pbias p 1 16
+device pleg p 4 8
+device pdet p 0.42 20
+device pinject p 0.42 4
+device pinv p 0.42 2
+device pbuf p 1 0.15
+device pswitch p 2 0.15
+device npair n 12 6
+device nself n 32 2
+device nleak n 0.42 16
+device ninv n 0.42 2
+device nbuf n 0.42 0.15
+
+cellname create alc_core
+load alc_core
+
+# FAN-OUT ARRAY
+# Seven groups of five units (branches 0 to 5, then the replica), one unit of
+# each group in every row and each group's columns summing to the centre
+# column, with a dummy column at each end.
+set pitch [expr {2 * [g punit rx]}]
+set rowpitch 4.6
+set fanrows {
+    {1 0 6 2 3 4 5}
+    {0 1 2 3 4 5 6}
+    {3 4 5 6 0 1 2}
+    {6 4 2 0 5 3 1}
+    {5 6 0 4 3 2 1}
+}
+set yfan 16.98
+set trackpitch 0.64
+set xcasc [expr {8 * $pitch + 8.8 + 2.5 + 1.8}]
+set cascpitch [expr {2 * [g pcasc rx]}]
+set top [expr {$yfan + 4 * $rowpitch + 2.6}]
+
+for {set row 0} {$row < 5} {incr row} {
+    set y [expr {$yfan + $row * $rowpitch}]
+    for {set column 0} {$column < 9} {incr column} {
+        place punit [expr {$column * $pitch}] $y
+    }
+    dummy punit 0 $y
+    dummy punit [expr {8 * $pitch}] $y
+    via via1 0 [expr {$y + 1.07}]
+    via via1 [expr {8 * $pitch}] [expr {$y + 1.07}]
+
+    # Sources face each other across every even boundary
+    foreach column {0 2 4 6} {
+        set xb [expr {($column + 0.5) * $pitch}]
+        jumper punit $xb $y 1
+        via via1 $xb [expr {$y + 0.5}]
+    }
+    gate_line punit $y $pitch [expr {7 * $pitch}]
+    foreach column {1 7} {
+        gate_via punit [expr {$column * $pitch}] $y
+    }
+
+    # Drain of each unit to its group's track, and on to its cascode
+    set groups [lindex $fanrows $row]
+    for {set group 0} {$group < 7} {incr group} {
+        set column [expr {[lindex $groups $group] + 1}]
+        set side [expr {$column % 2 ? 1 : -1}]
+        set xd [strip punit [expr {$column * $pitch}] $side]
+        set yt [expr {$y + ($group - 3) * $trackpitch}]
+        set xs [expr {$xcasc + $group * $cascpitch - [g pcasc sd]}]
+        via via1 $xd $y
+        vwire m2 $xd $y $yt
+        via via2 $xd $yt
+        hwire m3 $yt [expr {$xd - 0.19}] [expr {$xs + 0.19}]
+        via via2 $xs $yt
+        vwire m2 $xs $y $yt
+        via via1 $xs $y
+    }
+
+    # Cascodes, one column per group
+    for {set group 0} {$group < 7} {incr group} {
+        set x [expr {$xcasc + $group * $cascpitch}]
+        place pcasc $x $y
+        via via1 [strip pcasc $x 1] $y
+        mcon $x [expr {$y + [g pcasc ry]}] 0.5 0.17
+    }
+    gate_line pcasc $y $xcasc [expr {$xcasc + 6 * $cascpitch}]
+    foreach group {0 6} {
+        gate_via pcasc [expr {$xcasc + $group * $cascpitch}] $y
+    }
+    set xcvdd [expr {$xcasc + 6 * $cascpitch + 3.2}]
+    hwire m1 [expr {$y + [g pcasc ry]}] [expr {$xcasc - 1.9}] [expr {$xcvdd + 0.2}]
+    via via1 $xcvdd [expr {$y + [g pcasc ry]}]
+}
+
+# Vertical straps of the fan-out
+set ybottom [expr {$yfan - 2.5}]
+foreach x [list 0 [expr {0.5 * $pitch}] [expr {2.5 * $pitch}] [expr {4.5 * $pitch}] \
+        [expr {6.5 * $pitch}] [expr {8 * $pitch}] $xcvdd] {
+    vwire m2 $x $ybottom [expr {$top + 1}]
+    via via2 $x [expr {$top + 1}]
+}
+hwire m3 [expr {$top + 1}] -18 [expr {$xcvdd + 1}] 1.6
+
+for {set group 0} {$group < 7} {incr group} {
+    set x [strip pcasc [expr {$xcasc + $group * $cascpitch}] 1]
+    vwire m2 $x [expr {$yfan - 0.3}] [expr {$top + 4}]
+}
+
+# PB DIODE AND MIRROR LEG
+# Four rows of two strings of four units: a diode string and a leg string,
+# swapped from row to row, so both share one centroid. Each string runs from
+# VDD at a dummy column inward to the centre boundary.
+set xleg [expr {-0.5 * $pitch}]
+set legrows {diode leg leg diode}
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {$row * [g punit ry] * 2}]
+    for {set column 0} {$column < 10} {incr column} {
+        place punit [expr {$xleg + $column * $pitch}] $y
+    }
+    dummy punit $xleg $y
+    dummy punit [expr {$xleg + 9 * $pitch}] $y
+    foreach column {0 8} {
+        set xb [expr {$xleg + ($column + 0.5) * $pitch}]
+        jumper punit $xb $y 1
+        via via1 $xb [expr {$y + 0.5}]
+    }
+    foreach column {1 2 3 5 6 7} {
+        jumper punit [expr {$xleg + ($column + 0.5) * $pitch}] $y
+    }
+    gate_line punit $y [expr {$xleg + $pitch}] [expr {$xleg + 8 * $pitch}]
+    foreach x [list $pitch [expr {7 * $pitch}]] {
+        via via1 $x [expr {$y + [g punit gy]}]
+    }
+
+    # Centre boundary: the diode string ends on PB, the leg on NP3
+    set xcentre [expr {$xleg + 4.5 * $pitch}]
+    set first [lindex $legrows $row]
+    foreach side {-1 1} kind [list $first [expr {$first eq "diode" ? "leg" : "diode"}]] {
+        set xs [expr {$xcentre + $side * ([g punit rx] - [g punit sd])}]
+        if {$kind eq "diode"} {
+            rect m1 [expr {$xs - 0.115}] [expr {$y + 0.7}] [expr {$xs + 0.115}] [expr {$y + 1.435}]
+        } else {
+            via via1 $xs $y
+            hwire m2 $y $xcentre $xs
+        }
+    }
+}
+set yleg [expr {3 * 2 * [g punit ry]}]
+vwire m2 [expr {$xleg + 4.5 * $pitch}] -4 [expr {$yleg + 0.2}]
+foreach x [list 0 [expr {8 * $pitch}] $pitch [expr {7 * $pitch}]] {
+    vwire m2 $x -4 $ybottom
+}
+foreach x [list $pitch [expr {7 * $pitch}]] {
+    vwire m2 $x $ybottom [expr {$yfan + 4 * $rowpitch + [g punit gy]}]
+}
+
+# BIAS AND START-UP PFETS
+# One row under the diode and leg, inside the same well. The channel below
+# carries the nets down to the nfets on metal3.
+set yp -8.0
+set yvdd -2.6
+set ypc -3.5
+set chpb -12.0
+set chsu -12.8
+set chdet -13.6
+set chdetb -14.4
+set yn -18.5
+set yvss -21.5
+
+hwire m3 $yvdd 0 [expr {$xcasc + 6 * $cascpitch - 5}]
+via via2 0 $yvdd
+via via2 [expr {8 * $pitch}] $yvdd
+vwire m2 0 $yp -4
+via via1 0 $yp
+
+# Cascode bias diode, three in series
+set xbias [expr {[g pbias sd]}]
+for {set k 0} {$k < 3} {incr k} {
+    place pbias [expr {$xbias + $k * $pitch}] $yp
+}
+jumper pbias [expr {$xbias - [g pbias rx]}] $yp 1 0.5
+jumper pbias [expr {$xbias + [g pbias rx]}] $yp 0 0.5
+jumper pbias [expr {$xbias + 3 * [g pbias rx]}] $yp 0 0.5
+gate_line pbias $yp $xbias [expr {$xbias + 2 * $pitch}]
+diode_strap pbias [expr {$xbias + 2 * $pitch}] $yp 1
+set xpc [expr {$xbias + 2 * $pitch}]
+gate_via pbias $xpc $yp
+vwire m2 $xpc [expr {$yp + [g pbias gy]}] $ypc
+via via2 $xpc $ypc
+set xcascright [expr {$xcasc + 6 * $cascpitch}]
+hwire m3 $ypc $xpc $xcascright
+foreach x [list $xcasc $xcascright] {
+    vwire m2 $x $ypc [expr {$yfan + 4 * $rowpitch + [g pcasc gy]}]
+    via via2 $x $ypc
+}
+
+# Leg cascode, its source under the NP3 strap
+set xleg3 [expr {$xleg + 4.5 * $pitch - [g pleg sd]}]
+place pleg $xleg3 $yp
+vwire m2 [expr {$xleg + 4.5 * $pitch}] $yp -4
+via via1 [expr {$xleg + 4.5 * $pitch}] $yp
+gate_via pleg $xleg3 $yp
+vwire m2 $xleg3 [expr {$yp + [g pleg gy]}] $ypc
+via via2 $xleg3 $ypc
+set xsu3 [strip pleg $xleg3 -1]
+via via1 $xsu3 $yp
+vwire m2 $xsu3 $yp $chsu
+via via2 $xsu3 $chsu
+set xt [expr {$xleg3 - [g pleg rx]}]
+mcon $xt $yp 0.17 1.6
+rect m1 [expr {$xt - 0.115}] [expr {$yp - 0.9}] [expr {$xt - 0.55}] [expr {$yp + 0.9}]
+via via1 [expr {$xt - 0.4}] $yp
+vwire m2 [expr {$xt - 0.4}] $yp $yvdd
+via via2 [expr {$xt - 0.4}] $yvdd
+
+# Run detector, injector and ready buffer
+set xdet 84.0
+set xinject 101.0
+set xinv 109.0
+set xbuf 115.0
+set xswitch 166.0
+place pdet $xdet $yp
+place pinject $xinject $yp
+place pinv $xinv $yp
+place pbuf $xbuf $yp
+place pswitch $xswitch $yp
+gate_pads pbuf $xbuf $yp
+gate_pads pswitch $xswitch $yp
+foreach {name x} [list pdet $xdet pinject $xinject pinv $xinv pbuf $xbuf] {
+    supply_tie $name $x $yp -1 $yvdd
+}
+gate_via pdet $xdet $yp -1
+vwire m2 $xdet [expr {$yp - [g pdet gy]}] $chpb
+via via2 $xdet $chpb
+set xdetnet [strip pdet $xdet 1]
+gate_via pinject $xinject $yp -1
+vwire m2 $xinject [expr {$yp - [g pinject gy]}] $chdet
+via via2 $xinject $chdet
+set xsu2 [strip pinject $xinject 1]
+via via1 $xsu2 $yp
+vwire m2 $xsu2 $yp $chsu
+via via2 $xsu2 $chsu
+
+# RR switch
+set xrri [strip_via pswitch $xswitch $yp -1]
+set xrr [strip_via pswitch $xswitch $yp 1]
+gate_via pswitch $xswitch $yp 1
+vwire m2 $xswitch [expr {$yp + [g pswitch gy]}] -5.6
+via via2 $xswitch -5.6
+hwire m3 -5.6 $xswitch 182
+port RREN_B m3 181 -5.77 182 -5.43
+ring_tie pswitch $xswitch $yp 1 0.6 $yvdd
+set xrrout [strip pcasc $xcascright 1]
+vwire m2 $xrrout $chdetb [expr {$yfan - 0.3}]
+via via2 $xrrout $chdetb
+hwire m3 $chdetb $xrri $xrrout
+via via2 $xrri $chdetb
+
+# WELL
+rect nwell -18.0 -11.3 178.0 [expr {$yfan + 4 * $rowpitch + 2.4}]
+
+# START-UP NFETS
+place nleak [expr {$xdetnet - [g nleak sd]}] $yn
+place ninv $xinv $yn
+place nbuf $xbuf $yn
+place nbuf $xswitch $yn
+gate_pads nbuf $xbuf $yn
+gate_pads nbuf $xswitch $yn
+set xleak [expr {$xdetnet - [g nleak sd]}]
+supply_tie nleak $xleak $yn -1 $yvss
+diode_strap nleak $xleak $yn -1
+supply_tie ninv $xinv $yn -1 $yvss
+supply_tie nbuf $xbuf $yn -1 $yvss
+vwire m2 $xdetnet $yp $yn
+via via1 $xdetnet $yp
+via via1 $xdetnet $yn
+via via2 $xdetnet $chdet
+
+gate_via pinv $xinv $yp -1
+gate_via ninv $xinv $yn 1
+vwire m2 $xinv [expr {$yp - [g pinv gy]}] [expr {$yn + [g ninv gy]}]
+via via2 $xinv $chdet
+set xdetb [strip pinv $xinv 1]
+via via1 $xdetb $yp
+via via1 $xdetb $yn
+vwire m2 $xdetb $yp $yn
+via via2 $xdetb $chdetb
+gate_via pbuf $xbuf $yp -1
+gate_via nbuf $xbuf $yn 1
+vwire m2 $xbuf [expr {$yp - [g pbuf gy]}] [expr {$yn + [g nbuf gy]}]
+via via2 $xbuf $chdetb
+hwire m3 $chdetb $xdetb $xbuf
+set xrdy [strip_via pbuf $xbuf $yp 1]
+strip_via nbuf $xbuf $yn 1
+vwire m2 $xrdy $yp -91
+port RDY m2 [expr {$xrdy - 0.13}] -91 [expr {$xrdy + 0.13}] -90.5
+
+strip_via nbuf $xswitch $yn -1
+strip_via nbuf $xswitch $yn 1
+vwire m2 $xrri $yp $yn
+vwire m2 $xrr $yp -91
+port RR m2 [expr {$xrr - 0.13}] -91 [expr {$xrr + 0.13}] -90.5
+gate_via nbuf $xswitch $yn -1
+vwire m2 $xswitch [expr {$yn - [g nbuf gy]}] -91
+port RREN m2 [expr {$xswitch - 0.13}] -91 [expr {$xswitch + 0.13}] -90.5
+set yt [expr {$yn + [g nbuf ry]}]
+mcon $xswitch $yt 0.5 0.17
+hwire m1 $yt [expr {$xswitch - 1.1}] $xswitch
+via via1 [expr {$xswitch - 1.0}] $yt
+vwire m2 [expr {$xswitch - 1.0}] $yt $yvss
+via via2 [expr {$xswitch - 1.0}] $yvss
+
+# Run detector capacitor: DET on the top plate, VSS below
+cellname create cdet
+load cdet
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 10 l 10}]
+load alc_core
+set xcap 130.0
+set ycap -32.0
+place cdet $xcap $ycap
+rect m3 [expr {$xcap - 5.5}] [expr {$ycap + 5.0}] [expr {$xcap - 4.0}] $yvss
+vwire m4 $xcap [expr {$ycap + 4.0}] $chdet 0.6
+via via3 $xcap $chdet
+
+# Cascode bias nfet
+set xn5 145.0
+set yn5 -30.0
+place npair $xn5 $yn5
+supply_tie npair $xn5 $yn5 -1 $yvss
+gate_via npair $xn5 $yn5 1
+vwire m2 $xn5 [expr {$yn5 + [g npair gy]}] $chsu
+via via2 $xn5 $chsu
+set xpcn [strip npair $xn5 1]
+via via1 $xpcn $yn5
+vwire m2 $xpcn $yn5 $ypc
+via via2 $xpcn $ypc
+
+# K = 8 PAIR
+# XN1 in the centre of a 3 x 3 block of equal units, ringed by dummies.
+# Metal2 buses run along each row, metal3 joins the rows at the sides.
+set xpair 4.0
+set ypair -78.68
+set pairpitch [expr {2 * [g npair rx]}]
+set pairrow [expr {2 * [g npair ry]}]
+set xnr [expr {$xpair - 2.0}]
+set xnx2 [expr {$xpair + 4 * $pairpitch}]
+set xpairsu [expr {$xpair + 2 * $pairpitch}]
+set ycentre [expr {$ypair + 2 * $pairrow}]
+for {set row 0} {$row < 5} {incr row} {
+    set y [expr {$ypair + $row * $pairrow}]
+    for {set column 0} {$column < 5} {incr column} {
+        set x [expr {$xpair + $column * $pairpitch}]
+        place npair $x $y
+        if {$row == 0 || $row == 4 || $column == 0 || $column == 4} {
+            dummy npair $x $y [expr {$column == 4 ? 1 : -1}]
+        }
+    }
+    stack $xpair [expr {$y + [g npair gy]}] 1 3
+}
+vwire m3 $xpair [expr {$ypair + 4 * $pairrow + [g npair gy] + 0.17}] -88
+
+for {set row 1} {$row < 4} {incr row} {
+    set y [expr {$ypair + $row * $pairrow}]
+    hwire m2 [expr {$y + 2}] $xnr [expr {$xpair + 3 * $pairpitch + 3.3}]
+    hwire m2 [expr {$y - 2}] [expr {$xpair + $pairpitch - 3.3}] $xnx2
+    via via2 $xnr [expr {$y + 2}]
+    via via2 $xnx2 [expr {$y - 2}]
+    foreach column {1 2 3} {
+        set x [expr {$xpair + $column * $pairpitch}]
+        set dside [expr {$column == 2 ? 1 : -1}]
+        if {$row == 2 && $column == 2} {
+            via via1 [strip npair $x -1] [expr {$y + 4}]
+            via via1 [strip npair $x 1] [expr {$y - 4}]
+        } else {
+            via via1 [strip npair $x $dside] [expr {$y - 2}]
+            via via1 [strip npair $x [expr {-$dside}]] [expr {$y + 2}]
+        }
+    }
+    gate_line npair $y [expr {$xpair + $pairpitch}] [expr {$xpair + 3 * $pairpitch}]
+    stack $xpairsu [expr {$y + [g npair gy]}] 1 3
+}
+hwire m2 [expr {$ycentre + 4}] $xpair [strip npair $xpairsu -1]
+via via2 $xpair [expr {$ycentre + 4}]
+set ytopsu -19.5
+vwire m3 $xpairsu [expr {$ypair + $pairrow + [g npair gy]}] $ytopsu
+via via2 $xpairsu $ytopsu
+vwire m2 $xpairsu $ytopsu $chsu
+via via2 $xpairsu $chsu
+
+# SELF-CASCODES
+# XN1U in the middle of the eight XN2U devices, a dummy at each end
+set xself 44.0
+set selfpitch [expr {2 * [g nself rx]}]
+set yself $ycentre
+for {set k 0} {$k < 11} {incr k} {
+    place nself [expr {$xself + $k * $selfpitch}] $yself
+}
+dummy nself $xself $yself -1
+dummy nself [expr {$xself + 10 * $selfpitch}] $yself 1
+set xselfend [expr {$xself + 10 * $selfpitch}]
+stack $xselfend [expr {$yself + [g nself gy]}] 1 3
+vwire m3 $xselfend [expr {$yself + [g nself gy]}] -88
+set ypb [expr {$yself + 8}]
+set ynx2 [expr {$yself - 8}]
+set ynx1 [expr {$ycentre - 4}]
+foreach k {1 2 3 4 6 7 8 9} {
+    set x [expr {$xself + $k * $selfpitch}]
+    set sside [expr {($k == 1 || $k == 3 || $k == 6 || $k == 8) ? 1 : -1}]
+    via via1 [strip nself $x $sside] $ynx2
+    via via1 [strip nself $x [expr {-$sside}]] $ypb
+}
+set xn1u [expr {$xself + 5 * $selfpitch}]
+via via1 [strip nself $xn1u -1] $ynx1
+diode_strap nself $xn1u $yself 1
+gate_line nself $yself [expr {$xself + $selfpitch}] [expr {$xself + 9 * $selfpitch}]
+hwire m2 $ynx1 [strip npair $xpairsu 1] [strip nself $xn1u -1]
+via via1 [strip npair $xpairsu 1] $ynx1
+hwire m2 $ynx2 $xnx2 [expr {$xself + 9 * $selfpitch + 1.3}]
+via via2 $xnx2 $ynx2
+vwire m3 $xnx2 [expr {$ypair + $pairrow - 2}] [expr {$ypair + 3 * $pairrow - 2}]
+set xpbrise 81.5
+hwire m2 $ypb [expr {$xself + $selfpitch - 1.3}] $xpbrise
+vwire m2 $xpbrise $ypb $chpb
+via via2 $xpbrise $chpb
+set xsurise [expr {$xself + 6 * $selfpitch}]
+gate_via nself $xsurise $yself
+vwire m2 $xsurise [expr {$yself + [g nself gy]}] $chsu
+via via2 $xsurise $chsu
+
+# DEGENERATION
+# Four segments in series and a dummy segment at each end, in one ring
+set xres -5.0
+set yres $ycentre
+cellname create rdeg
+load rdeg
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_xhigh_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] {l 43 nx 6}]
+load alc_core
+place rdeg $xres $yres
+set segpitch 0.83
+proc segment {k} {
+    return [expr {$::xres + ($k - 2.5) * $::segpitch}]
+}
+set yend 22.5
+foreach {k1 k2 end} {1 2 -1 2 3 1 3 4 -1 4 5 1} {
+    rect m1 [expr {[segment $k1] - 0.125}] [expr {$yres + $end * 22.2}] \
+        [expr {[segment $k2] + 0.125}] [expr {$yres + $end * 23.2}]
+}
+set ring 2.815  ;# ring centre, from the generator's resistor spacing
+foreach end {-1 1} {
+    rect m1 [expr {[segment 5] - 0.125}] [expr {$yres + $end * 22.2}] \
+        [expr {$xres + $ring + 0.2}] [expr {$yres + $end * 23.2}]
+    mcon [expr {$xres + $ring}] [expr {$yres + $end * 22.7}] 0.17 0.6
+    rect m1 [expr {$xres - $ring - 1.0}] [expr {$yres + $end * 22.2}] \
+        [expr {[segment 0] + 0.125}] [expr {$yres + $end * 23.2}]
+    mcon [expr {$xres - $ring}] [expr {$yres + $end * 22.7}] 0.17 0.6
+}
+stack [expr {$xres - $ring - 0.7}] [expr {$yres - 22.7}] 1 3
+vwire m3 [expr {$xres - $ring - 0.7}] [expr {$yres - 22.7}] -88
+stack [segment 1] [expr {$yres + $yend}] 1 3
+hwire m3 [expr {$yres + $yend}] [segment 1] [expr {$xnr + 0.19}]
+vwire m3 $xnr [expr {$ypair + $pairrow + 2 - 0.17}] [expr {$yres + $yend + 0.17}]
+
+# SUPPLY RAIL AND PORTS
+hwire m3 -89 -12 182 2.0
+port VSS m3 -12 -90 -10 -88
+port VDD m3 -18 [expr {$top + 0.2}] -16 [expr {$top + 1.8}]
+for {set group 0} {$group < 6} {incr group} {
+    set x [strip pcasc [expr {$xcasc + $group * $cascpitch}] 1]
+    port OUT$group m2 [expr {$x - 0.13}] [expr {$top + 3.5}] [expr {$x + 0.13}] [expr {$top + 4}]
+}
+
+# CHANNEL
+vwire m2 $pitch -4 $chpb
+via via2 $pitch $chpb
+hwire m3 $chpb $pitch $xdet
+hwire m3 $chsu $xpairsu $xn5
+hwire m3 $chdet $xdetnet $xcap
+hwire m3 $yvss 75.5 180
+vwire m3 179.5 $yvss -88
+
+# OUTPUT
+file mkdir build/layout
+select top cell
+gds write build/layout/alc_core.gds
+quit -noprompt
