@@ -1,5 +1,3 @@
-# Run from the project root by make layout; writes build/layout/alc_core.gds.
-
 # HELPERS
 # Every coordinate is in um, snapped to the 5 nm grid.
 proc q {value} {
