@@ -6,7 +6,7 @@ PICTURES := $(patsubst layout/%.tcl,doc/%_layout.png,$(wildcard layout/*.tcl))
 
 .PHONY: all top layout pictures test clean crossings
 
-all: $(VVP)
+all: $(VVP) layout
 
 $(VVP): rtl/alc_selftest.sv
 	mkdir -p build
@@ -19,9 +19,10 @@ $(VVP): rtl/alc_selftest.sv
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	test -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 # Layout pictures for the docs, not part of the test
 pictures: $(PICTURES)
@@ -30,7 +31,7 @@ doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $*
 
 # Main job: the whole circuit with the sequencer at the typical corner
-top: $(VVP)
+top: $(VVP) layout
 	signoff sim $(CONFIG) top --corner tt
 
 # Sign-off of every configuration, as CI runs it

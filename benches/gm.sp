@@ -9,7 +9,7 @@ RSUP vsup vdd 2
 IPROBE 0 in0 DC 0 AC 1
 
 * Start the operating point from the running state, not the zero-current one
-.nodeset v(xcore.xref.su)=0.6 v(xcore.xref.pb)=0.75 v(xcore.xstart.det)=1.8
+.nodeset v(xcore.su)=0.6 v(xcore.pb)=0.75
 
 .control
 let temps = vector(3)
