@@ -42,9 +42,18 @@ RTP tpwire tp 5k
 CTP tp 0 5p
 
 * OTA TAIL ON BRANCH 0
-* The consumer copies IN0 with the receiver's own self-cascoded pair and
-* sizes; its drain sits below an OTA-like pfet load.
-XTAILLOW tailmid in0 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTAILUP tailsink in0 tailmid 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The consumer copies IN0 with the receiver's own structure: four stacks of
+* two W 2 um L 16 um fingers under two W 8 um L 1 um fingers, all gates on IN0.
+* Its drain sits below an OTA-like pfet load.
+XTAILS1 tailstack1 in0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XTAILD1 tailmid in0 tailstack1 0 sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XTAILS2 tailstack2 in0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XTAILD2 tailmid in0 tailstack2 0 sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XTAILS3 tailstack3 in0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XTAILD3 tailmid in0 tailstack3 0 sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XTAILS4 tailstack4 in0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XTAILD4 tailmid in0 tailstack4 0 sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XTAILUPA tailsink in0 tailmid 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+XTAILUPB tailsink in0 tailmid 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
 VTAIL tailnode tailsink 0
 XTAILLOAD tailnode tailnode vsup vsup sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
