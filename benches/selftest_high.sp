@@ -20,11 +20,11 @@ XTIE2 0 0 vsup vsup rren2_b rren2 sky130_fd_sc_hd__conb_1
 XRDY2 rdy2 0 0 vsup vsup rdy2_logic sky130_fd_sc_hd__buf_2
 XSPARE extra1 extra1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XADDDIODE extra0 addreplica 0 alc_receiver
-XADDUP addsink extra0 addmid 0 sky130_fd_pr__nfet_01v8 W=16 L=3.2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XADDUP addsink extra0 addmid 0 sky130_fd_pr__nfet_01v8 W=16 L=3.58 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * The kit's nfet bins stop at L = 20 um, so the long lower device is a stack of three.
-XADDLOWA addmid extra0 addstack1 0 sky130_fd_pr__nfet_01v8 W=4 L=16.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XADDLOWB addstack1 extra0 addstack2 0 sky130_fd_pr__nfet_01v8 W=4 L=16.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XADDLOWC addstack2 extra0 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XADDLOWA addmid extra0 addstack1 0 sky130_fd_pr__nfet_01v8 W=4 L=18.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XADDLOWB addstack1 extra0 addstack2 0 sky130_fd_pr__nfet_01v8 W=4 L=18.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XADDLOWC addstack2 extra0 0 0 sky130_fd_pr__nfet_01v8 W=4 L=18.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XADDPD addsink addsink vsup vsup sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XADDPM addout addsink vsup vsup sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VADD addout in2 0

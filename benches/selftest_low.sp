@@ -17,10 +17,10 @@ RMSEL2 msel msel2 1k
 * since narrow nfets do not scale by width here, takes about 31% of the
 * delivered branch at every corner.
 VHOLD in2 holdtop 0
-XHOLDUP holdtop in2 holdmid 0 sky130_fd_pr__nfet_01v8 W=16 L=2.2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XHOLDUP holdtop in2 holdmid 0 sky130_fd_pr__nfet_01v8 W=16 L=2.44 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * The kit's nfet bins stop at L = 20 um, so the long lower device is a stack of two.
-XHOLDLOWA holdmid in2 holdstack 0 sky130_fd_pr__nfet_01v8 W=4 L=17.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHOLDLOWB holdstack in2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=17.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHOLDLOWA holdmid in2 holdstack 0 sky130_fd_pr__nfet_01v8 W=4 L=19.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHOLDLOWB holdstack in2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=19.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 tran 0.2u 1.2m uic
