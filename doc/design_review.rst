@@ -105,8 +105,9 @@ includes.
        or bench, so fault-free chips could fail a pass bit and test-pin
        copies could miss 3%.
      - serious
-     - Receiver lower devices 64 um2 each; window units sized for about 1%
-       sigma of each trip ratio.
+     - Receiver lower devices 256 um2 each (four stacks of two W 2 um
+       L 16 um fingers), after 64 um2 proved too small once drawn (doc/failures
+       note); window units sized for about 1% sigma of each trip ratio.
      - window_low_spread, window_high_spread, testpin_copy_spread and
        selftest_yield (30 fixed-seed samples each)
    * - R2
@@ -120,9 +121,9 @@ includes.
    * - R3
      - An OTA that copies IN with a plain nfet gets 12 to 25% too much.
      - serious
-     - The consumer's tail must be the receiver's own self-cascoded pair
-       (lower W 4 um L 16 um, upper W 16 um L 1 um). The top bench loads IN0
-       with such a tail.
+     - The consumer's tail must copy the receiver's own structure (four
+       stacks of two W 2 um L 16 um fingers under two W 8 um L 1 um fingers).
+       The top bench loads IN0 with such a tail.
      - top bench, row ota_tail_copy at every corner
    * - R4
      - Chip-to-chip spread of the untrimmed branch. 300 fixed seeds of the

@@ -112,10 +112,12 @@ off. SIGNOFF OPEN means that every failing item is on the open list in
 | alc_selftest | rtl/alc_selftest.sv | clk rdy start msel[2:0] above_lo above_hi, pass[5:0] sel[6:0] tp_en cmp_en rr_en win_en |
 | alc_logic | spice/alc_logic.spice | d_cosim wrapper of alc_selftest with 5 ns bridges and sky130_fd_sc_hd buffers |
 
-The consumer must copy IN with the receiver's own self-cascoded pair (lower
-nfet W 4 um L 16 um, upper nfet W 16 um L 1 um, both gates on IN). A plain nfet
-matched to the lower device reads high, because the lower device works at a
-drain voltage of about 0.12 V.
+A consumer copies IN with exactly the receiver's own structure: four stacks
+of two nfet_01v8 fingers of W 2 um L 16 um in parallel, under two W 8 um L 1 um
+fingers, all gates on IN. Any other build of the same W/L reads high, because
+the kit models fingers and stacks apart from one wide device (one W 4 um
+L 16 um device under a W 16 um L 1 um device read 12 to 15% high in a scratch
+deck), and the lower devices work at a drain voltage of about 0.12 V.
 
 The sequencer has a `win_en` output beyond the plan's port list. It enables the
 window comparator during a run, and `alc_logic` brings it out as WEN.
