@@ -126,12 +126,20 @@ window comparator during a run, and `alc_logic` brings it out as WEN.
 
 - `spice/`: one block a file; `benches/`: plain ngspice decks, with shared
   fixtures in `benches/common/`; `rtl/`: the sequencer.
-- `signoff/`: the locked limits (an unchanged copy), the configuration with
-  the cells, benches and project rows, and the open list.
+- `layout/`: one Magic Tcl script a drawn cell (alc_core, alc_receiver),
+  built into `build/layout/` by `make layout`, and the script that makes the
+  layout pictures in `doc/` (`make pictures`).
+- `signoff/`: the locked limits (an unchanged copy), the configuration of the
+  whole bias tree with its cells, benches and project rows, one analog
+  configuration for each drawn cell, and the open list.
+- `crossings/`: the crossings configuration, run by `make crossings` and
+  never by CI; its results are in `doc/crossings.rst`.
+- `tests/faults/`: the planted faults (a mux switch on the wrong select, a
+  replica unit strapped to a branch in the core's layout).
 - `doc/design_review.rst`: the review's findings and what covers them;
   `doc/failures/`: a note for each design failure met on the way.
-- `model/`, `tb/`, `flow/`, `layout/` and `tests/` will hold the model, the
-  logic bench, the flow script, the drawn core and the planted faults.
+- `model/`, `tb/` and `flow/` will hold the model, the logic bench and the
+  flow script.
 
 The wire loads are estimates: the kit's res_generic_m2 for each line's
 resistance and a plain capacitor of 75 fF at each end, since the kit has no
