@@ -74,5 +74,7 @@ pair 0.4 to 3.9% high (a second scratch deck at tt, ss_cold and ff_hot).
 
 With the new receivers the top bench's 30 samples at tt set all six pass bits
 in every sample (selftest_yield), and the OTA tail's copy error stayed under
-1.25% in every sample. The self-test faults are caught at every corner, and
-their hold devices did not need new sizes.
+1.25% in every sample. The self-test faults are caught at every corner. Their
+bench-only hold devices were then lengthened by about 11%, which brought the
+held levels back near the bars (67.7 to 68.9% and 130.8 to 133.0% over the
+three corners, `signoff sim` of selftest_low and selftest_high).

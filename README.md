@@ -17,9 +17,9 @@ reference current. A SystemVerilog sequencer steps the mux and latches six
 pass bits.
 
 ```
-          alc_core
+          alc_core (drawn)
           +-------------+   +----------------+  PB, PC  +--------------------+
-VDD ----->| alc_startup |-->| alc_reference  |--------->| alc_fanout         |-- OUT[5:0] -- 1.5 mm --> alc_receiver x6 --> IN[5:0] to the OTAs
+VDD ----->| alc_startup |-->| alc_reference  |--------->| alc_fanout         |-- OUT[5:0] -- 1.5 mm --> alc_receiver x6 (drawn) --> IN[5:0] to the OTAs
           | RDY         |   | beta multiplier|          | 35 cascoded units  |                              |
           +-----+-------+   +----------------+          | RR: 5 units, RREN  |-- RR --+              RET[5:0], 1.5 mm back
                 |                                        +--------------------+        |                      |
@@ -34,47 +34,73 @@ VDD ----->| alc_startup |-->| alc_reference  |--------->| alc_fanout         |--
 ## Results
 
 Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
-R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C), from the schematics with
-junction areas and estimated wire loads; no layout is extracted yet. Mismatch
-rows use 30 fixed-seed samples at tt. Figures come from `make test` (the
-`signoff run` that CI makes), made by `bash .ci/run` in a fresh clone of commit 01ccc9b, whose verdict was SIGNOFF OPEN (only the open rows below failed).
+R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The core and the six
+receivers are simulated from their extracted layouts (capacitance only), and
+the mux, the window, the standard cells and the 1.5 mm lines from their
+schematics and estimated wire loads. Signoff's own table labels every row
+"on the schematic", since the configuration is of kind models; its footnotes
+name the cells that were simulated from SPICE. Mismatch rows use 30
+fixed-seed samples at tt. The figures come from `bash .ci/run` in a fresh
+clone of commit 2ffee30 beside a read-only copy of the shared folder, with
+CI=true and no HOME. It took 1231 s on 8 cores and ended in SIGNOFF OPEN
+(only the five open rows below failed). The commits after it change only
+the README and the notes in `doc/`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Each delivered branch current, into its local diode | at least 160, at most 380 | 187.02 | nA | ss_cold | 187.02 | 328.96 | met on the schematic |
-| Each branch current at typical and 27 C, untrimmed | at least 237.5, at most 262.5 | 241.44 | nA | tt | 241.44 | 241.44 | met on the schematic |
-| Supply current less the delivered outputs, self-test idle | at most 500 | 157.82 | nA | tt | 157.82 | 157.82 | met on the schematic |
-| Branch-to-branch mismatch, sigma of the pair difference over mean | at most 3 | 1.6985 | % | tt, sigma of 30 samples | 1.6985 | 1.6985 | met on the schematic |
-| Change of each branch across 1.62 to 1.98 V | at most 5 | 0.94951 | % | ss_cold | 0.44684 | 0.94951 | met on the schematic |
-| Time after a 10 us supply ramp until every branch stays within 10% of its final value | at most 500 | 28.036 | us | ss_cold | 22.744 | 28.036 | met on the schematic |
-| Test-pin copy against the branch it mirrors, pin at 0.9 V | at most 3 | 0.1909 | % | ff_hot | 0.1371 | 0.1909 | met on the schematic |
-| Whole circuit with the sequencer: pass bits set after power-up and self-test, typical corner | at least 6 | 6 |  | tt | 6 | 6 | met on the schematic |
-| Whole circuit with the sequencer: pass bits set after power-up and self-test | at least 6 | 6 |  | tt | 6 | 6 | met on the schematic |
-| Clock cycles from start until all six pass bits are set, fault-free | at most 64 | 55.501 | cycles | tt | 55.5 | 55.501 | met on the schematic |
-| Self-test fails the one branch held low, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Level at which the faulty branch is held, against its fault-free value | at most 70 | 68.765 | % | ff_hot | 68.012 | 68.765 | met on the schematic |
-| Self-test fails the one branch held high, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Level at which the faulty branch is held, against its fault-free value | at least 130 | 131.05 | % | ff_hot | 131.05 | 132.47 | met on the schematic |
-| Local diode gm across 0 to 70 C against its 27 C value | at most 10 | 12.182 | % | tt | 12.182 | 12.182 | missed on the schematic (stretch) |
-| Real-number model against the transistors, branch current | at most 3 |  | % |  |  |  | not measured |
-| Self-checking bench and reset test of the sequencer: failures | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Power-up with the start pin already high: pass bits set at the end | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| OTA tail copying IN0 with the receiver's own pair, against branch 0 | at most 3 | 0.26474 | % | ff_hot | 0.023474 | 0.26474 | met on the schematic |
-| Low trip point of the window, observed current over RR (6/7, +-3%) | at least 0.8314, at most 0.8829 | 0.85844 |  | ff_hot | 0.85811 | 0.85844 | met on the schematic |
-| High trip point of the window, observed current over RR (8/7, +-3%) | at least 1.1086, at most 1.1771 | 1.1448 |  | tt | 1.1443 | 1.1448 | met on the schematic |
-| Sigma of the low trip point under mismatch | at most 0.0086 | 0.0076462 |  | tt, sigma of 30 samples | 0.0076462 | 0.0076462 | met on the schematic |
-| Sigma of the high trip point under mismatch | at most 0.0114 | 0.0099722 |  | tt, sigma of 30 samples | 0.0099722 | 0.0099722 | met on the schematic |
-| Test-pin copy of branch 0 under mismatch, mean +- 3 sigma | at least -3, at most 3 | 2.7674 | % | tt, 3sigma of 30 samples | -2.3894 | 2.7674 | met on the schematic |
-| Fault-free self-test under mismatch: pass bits set, mean over samples | at least 6 | 6 |  | tt, mean of 30 samples | 6 | 6 | met on the schematic |
+| Each delivered branch current, into its local diode | at least 160, at most 380 | 191.92 | nA | ss_cold | 191.92 | 336.87 | met |
+| Each branch current at typical and 27 C, untrimmed | at least 237.5, at most 262.5 | 245.85 | nA | tt | 245.85 | 245.85 | met |
+| Supply current less the delivered outputs, self-test idle | at most 500 | 163.57 | nA | tt | 163.57 | 163.57 | met |
+| Branch-to-branch mismatch, sigma of the pair difference over mean | at most 3 | 0.74888 | % | tt, sigma of 30 samples | 0.74888 | 0.74888 | met |
+| Change of each branch across 1.62 to 1.98 V | at most 5 | 0.94208 | % | ss_cold | 0.35346 | 0.94208 | met |
+| Time after a 10 us supply ramp until every branch stays within 10% of its final value | at most 500 | 179.86 | us | ss_cold | 52.91 | 179.86 | met |
+| Test-pin copy against the branch it mirrors, pin at 0.9 V | at most 3 | 0.14522 | % | ff_hot | 0.10651 | 0.14522 | met |
+| Whole circuit with the sequencer: pass bits set after power-up and self-test, typical corner | at least 6 | 6 |  | tt | 6 | 6 | met |
+| Whole circuit with the sequencer: pass bits set after power-up and self-test | at least 6 | 6 |  | tt | 6 | 6 | met |
+| Clock cycles from start until all six pass bits are set, fault-free | at most 64 | 55.501 | cycles | tt | 55.5 | 55.501 | met |
+| Self-test fails the one branch held low, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met |
+| Level at which the faulty branch is held, against its fault-free value | at most 70 | 68.913 | % | ff_hot | 67.691 | 68.913 | met |
+| Self-test fails the one branch held high, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met |
+| Level at which the faulty branch is held, against its fault-free value | at least 130 | 130.83 | % | ff_hot | 130.83 | 132.97 | met |
+| Local diode gm across 0 to 70 C against its 27 C value | at most 10 | 11.12 | % | tt | 11.12 | 11.12 | missed (stretch) |
+| Real-number model against the transistors, branch current | at most 3 |  | % |  |  |  | open, not built |
+| Self-checking bench and reset test of the sequencer: failures | at most 0 |  |  |  |  |  | open, not built |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | open, not built |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | open, not built |
+| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | open, not built |
+| Power-up with the start pin already high: pass bits set at the end | at most 0 | 0 |  | tt | 0 | 0 | met |
+| OTA tail copying IN0 with the receiver's own pair, against branch 0 | at most 3 | 0.19851 | % | ff_hot | 0.024021 | 0.19851 | met |
+| Chip-to-chip spread of one untrimmed branch, sigma over mean (1.6%) | at most 0.016 | 0.01226 |  | tt, sigma/mean of 30 samples | 0.01226 | 0.01226 | met |
+| Low trip point of the window, observed current over RR (6/7, +-3%) | at least 0.8314, at most 0.8829 | 0.85844 |  | ff_hot | 0.85811 | 0.85844 | met |
+| High trip point of the window, observed current over RR (8/7, +-3%) | at least 1.1086, at most 1.1771 | 1.1448 |  | tt | 1.1443 | 1.1448 | met |
+| Sigma of the low trip point under mismatch | at most 0.0086 | 0.0076462 |  | tt, sigma of 30 samples | 0.0076462 | 0.0076462 | met |
+| Sigma of the high trip point under mismatch | at most 0.0114 | 0.0099722 |  | tt, sigma of 30 samples | 0.0099722 | 0.0099722 | met |
+| Test-pin copy of branch 0 under mismatch, mean +- 3 sigma | at least -3, at most 3 | -1.5602 | % | tt, 3sigma of 30 samples | -1.5602 | 1.2924 | met |
+| Fault-free self-test under mismatch: pass bits set, mean over samples | at least 6 | 6 |  | tt, mean of 30 samples | 6 | 6 | met |
+| Leakage of the open mux switches into the bus, branch 0 or RR to TP and branch 0 to CMP (1% of a 250 nA branch) | at most 2.5 | 0.28497 | nA | ss_cold | 0.0024 | 0.28497 | met |
+| Drop from RR to TP, RR sourced into the tester at 0.9 V. The fan-out's RR source loses under 0.1% of its current up to 1.375 V on RR at ss_cold, the lowest supply, so the mux may drop 0.45 V | at most 0.45 | 0.051989 | V | ss_cold | 0.0009649 | 0.051989 | met |
+| Time with TPEN and CMPEN both high, sequencer in d_cosim | at most 0 | 0 | ns | tt | 0 | 0 | met |
 
 The gm row is a stretch row. Its figure applies the kit's resistor temperature
-coefficient by hand, since ngspice drops it; the plain simulated change is
-1.07%. The specification's rows for the model, the logic bench and the flow
-are not built yet, and stand on the open list, `signoff/pending`, with everything else
-that is not built yet.
+coefficient by hand, since ngspice drops it. The plain simulated change is
+0.13%. The specification's rows for the model, the logic bench and the flow
+are not built yet, and stand on the open list, `signoff/pending`, with
+everything else that is not built yet.
+
+## Layout
+
+The core (reference, start-up and fan-out) and the receiver are drawn by
+Magic Tcl scripts with the kit's device generators, and each passes its own
+analog configuration (`signoff/alc_core.toml`, `signoff/alc_receiver.toml`)
+with zero DRC errors in both decks and an LVS match in the same CI run.
+
+| Cell | Area | Matching |
+|---|---|---|
+| alc_core | 26596 um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch and of RR; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; resistor segments side by side with a dummy at each end |
+| alc_receiver | 1890.7 um2 | diode and replica stacks in two rows of ten fingers, A and B swapped between the rows, a dummy at each end of each row |
+
+The pictures `doc/alc_core_layout.png` and `doc/alc_receiver_layout.png` are
+made by `make pictures`.
 
 ## Use
 
