@@ -8,7 +8,7 @@ testpin_copy_spread (mean +- 3 sigma of the test-pin copy of branch 0 over 30
 fixed-seed samples at tt, within +-3%) failed on the extracted receivers. The
 same row had read -2.39 to +2.77% on the schematic with one W 4 um device.
 
-We reran `signoff sim signoff/alcbiastree.toml testpin --corner tt` on that
+A rerun of `signoff sim signoff/alcbiastree.toml testpin --corner tt` on that
 layout, which gave a copy sigma of 1.13% and a mean +- 3 sigma from -3.51 to
 +3.25% (extracted receivers). To separate the pair from the rest of the tree,
 a scratch deck (not committed) ran the receiver bench with a signed copy error
