@@ -9,7 +9,7 @@ fixed-seed samples at tt, within +-3%) failed on the extracted receivers. The
 same row had read -2.39 to +2.77% on the schematic with one W 4 um device.
 
 A rerun of `signoff sim signoff/alcbiastree.toml testpin --corner tt` on that
-layout, which gave a copy sigma of 1.13% and a mean +- 3 sigma from -3.51 to
+layout gave a copy sigma of 1.13% and a mean +- 3 sigma from -3.51 to
 +3.25% (extracted receivers). To separate the pair from the rest of the tree,
 a scratch deck (not committed) ran the receiver bench with a signed copy error
 over 200 fixed seeds at tt. It gave a sigma of 1.09%, so three sigma was about
