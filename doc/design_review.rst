@@ -127,7 +127,8 @@ includes.
      - top bench, row ota_tail_copy at every corner
    * - R4
      - Chip-to-chip spread of the untrimmed branch. 300 fixed seeds of the
-       mismatch bench at tt gave branch 0 from 214 to 280 nA (sigma 5.1%),
+       mismatch bench at tt on the first circuit's schematic gave branch 0
+       from 214 to 280 nA (sigma 5.1%),
        so about half of the parts would leave the 237.5 to 262.5 nA band.
        Every branch copies one W 1 um L 8 um PB diode, which gave 4.3% alone.
      - serious
