@@ -3,9 +3,8 @@ Chip-to-chip spread of the untrimmed branch
 
 The first reference and fan-out gave branch 0 from 214 to 280 nA over 300
 fixed seeds of the mismatch bench at tt (schematic), a sigma of 5.1%.
-With that spread
-about half of the parts would leave the 237.5 to 262.5 nA band, although the
-nominal branch sat inside it.
+With that spread about half of the parts would leave the 237.5 to 262.5 nA
+band, although the nominal branch sat inside it.
 
 We found the cause with a sensitivity deck (not committed) that put a 1 mV
 source in series with each gate of the reference and branch 0 in turn, at tt,
