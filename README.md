@@ -41,10 +41,10 @@ schematics and estimated wire loads. Signoff's own table labels every row
 "on the schematic", since the configuration is of kind models; its footnotes
 name the cells that were simulated from SPICE. Mismatch rows use 30
 fixed-seed samples at tt. The figures come from `bash .ci/run` in a fresh
-clone of commit 2ffee30 beside a read-only copy of the shared folder, with
-CI=true and no HOME. It took 1231 s on 8 cores and ended in SIGNOFF OPEN
-(only the five open rows below failed). The commits after it change only
-the README and the notes in `doc/`.
+clone of commit 527d7d6 beside a read-only copy of the shared folder, with
+CI=true and no HOME. It took 1227 s on 8 cores and ended in SIGNOFF OPEN
+(only the five open rows below failed). The commit after it changes only
+this paragraph.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
