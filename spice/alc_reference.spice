@@ -26,13 +26,46 @@ XN2UF PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.
 XN2UG PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XN2UH PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* DEGENERATION, ABOUT 1 MOHM
-* Four equal segments side by side. Length set by simulation for a 245 nA
-* branch at tt, since m UT ln K is not n UT ln K here.
-XR1 NR NR1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=43  $ 0.35 um keeps the segments short
-XR2 NR1 NR2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=43
-XR3 NR2 NR3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=43
-XR4 NR3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=43
+* DEGENERATION
+* res_xhigh_po falls by 2.47e-3/K at tt and res_generic_po rises by
+* 0.89e-3/K, so Rc = 2.68 Rx holds the pair flat within 0.2% over 0 to 70 C
+* in silicon. ngspice keeps only Rc's coefficient. Both sheets spread about
+* +-15% together at the res corners. Lengths set by simulation for 250 nA
+* a branch at tt and 27 C.
+XRX1 NR NR1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=23.15  $ Rx, 2 x 171 kohm
+XRX2 NR1 NC0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=23.15
+XRC1 NC0 NC1 sky130_fd_pr__res_generic_po w=0.33 l=161.3  $ Rc, 32 x 28.4 kohm, min width
+XRC2 NC1 NC2 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC3 NC2 NC3 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC4 NC3 NC4 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC5 NC4 NC5 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC6 NC5 NC6 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC7 NC6 NC7 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC8 NC7 NC8 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC9 NC8 NC9 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC10 NC9 NC10 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC11 NC10 NC11 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC12 NC11 NC12 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC13 NC12 NC13 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC14 NC13 NC14 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC15 NC14 NC15 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC16 NC15 NC16 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC17 NC16 NC17 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC18 NC17 NC18 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC19 NC18 NC19 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC20 NC19 NC20 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC21 NC20 NC21 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC22 NC21 NC22 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC23 NC22 NC23 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC24 NC23 NC24 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC25 NC24 NC25 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC26 NC25 NC26 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC27 NC26 NC27 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC28 NC27 NC28 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC29 NC28 NC29 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC30 NC29 NC30 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC31 NC30 NC31 sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC32 NC31 VSS sky130_fd_pr__res_generic_po w=0.33 l=161.3
 
 * PB DIODE, 4 STRINGS OF 4 UNITS
 * Every branch copies this diode, so its Vt error moves all six branches
