@@ -49,9 +49,11 @@ proc stack {x y from to} {
     }
 }
 
-proc place {cell x y} {
+# Orientation 270 turns a cell a quarter turn anticlockwise: its (x, y)
+# lands at (-y, x) about the placement point.
+proc place {cell x y {orient 0}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [q $x]um [q $y]um
+    getcell $cell $orient child 0 0 parent [q $x]um [q $y]um
 }
 
 proc port {name layer x1 y1 x2 y2} {
@@ -284,11 +286,11 @@ foreach x [list 0 [expr {0.5 * $pitch}] [expr {2.5 * $pitch}] [expr {4.5 * $pitc
     vwire m2 $x $ybottom [expr {$top + 1}]
     via via2 $x [expr {$top + 1}]
 }
-hwire m3 [expr {$top + 1}] -18 [expr {$xcvdd + 1}] 1.6
+hwire m3 [expr {$top + 1}] -17.5 [expr {$xcvdd + 1}] 1.6
 
 for {set group 0} {$group < 7} {incr group} {
     set x [strip pcasc [expr {$xcasc + $group * $cascpitch}] 1]
-    vwire m2 $x [expr {$yfan - 0.3}] [expr {$top + 4}]
+    vwire m2 $x [expr {$yfan - 0.3}] [expr {$top + 0.7}]
 }
 
 # PB DIODE AND MIRROR LEG
@@ -349,8 +351,8 @@ set chpb -12.0
 set chsu -12.8
 set chdet -13.6
 set chdetb -14.4
-set yn -18.5
-set yvss -21.5
+set yn -16.8
+set yvss -21.745
 
 hwire m3 $yvdd 0 [expr {$xcasc + 6 * $cascpitch - 5}]
 via via2 0 $yvdd
@@ -432,8 +434,8 @@ set xrr [strip_via pswitch $xswitch $yp 1]
 gate_via pswitch $xswitch $yp 1
 vwire m2 $xswitch [expr {$yp + [g pswitch gy]}] -5.6
 via via2 $xswitch -5.6
-hwire m3 -5.6 $xswitch 182
-port RREN_B m3 181 -5.77 182 -5.43
+hwire m3 -5.6 $xswitch 177
+port RREN_B m3 176 -5.77 177 -5.43
 ring_tie pswitch $xswitch $yp 1 0.6 $yvdd
 set xrrout [strip pcasc $xcascright 1]
 vwire m2 $xrrout $chdetb [expr {$yfan - 0.3}]
@@ -442,9 +444,10 @@ hwire m3 $chdetb $xrri $xrrout
 via via2 $xrri $chdetb
 
 # WELL
-rect nwell -18.0 -11.3 178.0 [expr {$yfan + 4 * $rowpitch + 2.4}]
+rect nwell -17.7 -11.3 175.0 [expr {$yfan + 4 * $rowpitch + 2.4}]
 
 # START-UP NFETS
+set yport -20.5
 place nleak [expr {$xdetnet - [g nleak sd]}] $yn
 place ninv $xinv $yn
 place nbuf $xbuf $yn
@@ -477,17 +480,17 @@ via via2 $xbuf $chdetb
 hwire m3 $chdetb $xdetb $xbuf
 set xrdy [strip_via pbuf $xbuf $yp 1]
 strip_via nbuf $xbuf $yn 1
-vwire m2 $xrdy $yp -91
-port RDY m2 [expr {$xrdy - 0.13}] -91 [expr {$xrdy + 0.13}] -90.5
+vwire m2 $xrdy $yp $yport
+port RDY m2 [expr {$xrdy - 0.13}] $yport [expr {$xrdy + 0.13}] [expr {$yport + 0.5}]
 
 strip_via nbuf $xswitch $yn -1
 strip_via nbuf $xswitch $yn 1
 vwire m2 $xrri $yp $yn
-vwire m2 $xrr $yp -91
-port RR m2 [expr {$xrr - 0.13}] -91 [expr {$xrr + 0.13}] -90.5
+vwire m2 $xrr $yp $yport
+port RR m2 [expr {$xrr - 0.13}] $yport [expr {$xrr + 0.13}] [expr {$yport + 0.5}]
 gate_via nbuf $xswitch $yn -1
-vwire m2 $xswitch [expr {$yn - [g nbuf gy]}] -91
-port RREN m2 [expr {$xswitch - 0.13}] -91 [expr {$xswitch + 0.13}] -90.5
+vwire m2 $xswitch [expr {$yn - [g nbuf gy]}] $yport
+port RREN m2 [expr {$xswitch - 0.13}] $yport [expr {$xswitch + 0.13}] [expr {$yport + 0.5}]
 set yt [expr {$yn + [g nbuf ry]}]
 mcon $xswitch $yt 0.5 0.17
 hwire m1 $yt [expr {$xswitch - 1.1}] $xswitch
@@ -495,64 +498,158 @@ via via1 [expr {$xswitch - 1.0}] $yt
 vwire m2 [expr {$xswitch - 1.0}] $yt $yvss
 via via2 [expr {$xswitch - 1.0}] $yvss
 
+# LOWER FLOOR
+# Degeneration, pair, self-cascodes and capacitor stand in one row on a
+# common bottom ring line, 0.9 um apart ring to ring, under the well.
+set ringgap 0.9
+set ybase -57.1
+set yrail [expr {$ybase + [g npair rx]}]
+
+# Cascode bias nfet
+# Turned a quarter to fit between the start-up row and the self-cascodes.
+# Its lower strip is the source, on the VSS line.
+set xn5 150.0
+set yn5 [expr {$yvss + [g npair sd]}]
+place npair $xn5 $yn5 270
+set xn5source [expr {$xn5 - 3.0}]
+rect m1 [expr {$xn5source - 0.4}] [expr {$yvss + 0.115}] \
+    [expr {$xn5source + 0.4}] [expr {$yn5 - [g npair rx] - 0.2}]
+mcon $xn5source [expr {$yn5 - [g npair rx]}] 0.6 0.17
+stack $xn5source $yvss 1 3
+set xn5gate [expr {$xn5 - [g npair gy]}]
+via via1 $xn5gate $yn5
+vwire m2 $xn5gate $yn5 $chsu
+via via2 $xn5gate $chsu
+set xpcn [expr {$xn5 + 3.0}]
+via via1 $xpcn [expr {$yn5 + [g npair sd]}]
+vwire m2 $xpcn [expr {$yn5 + [g npair sd]}] $ypc
+via via2 $xpcn $ypc
+
 # Run detector capacitor: DET on the top plate, VSS below
 cellname create cdet
 load cdet
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 10 l 10}]
 load alc_core
-set xcap 130.0
-set ycap -32.0
+set xcap 171.2
+set ycap [expr {$ybase + 5.2}]
 place cdet $xcap $ycap
-rect m3 [expr {$xcap - 5.5}] [expr {$ycap + 5.0}] [expr {$xcap - 4.0}] $yvss
 vwire m4 $xcap [expr {$ycap + 4.0}] $chdet 0.6
 via via3 $xcap $chdet
 
-# Cascode bias nfet
-set xn5 145.0
-set yn5 -30.0
-place npair $xn5 $yn5
-supply_tie npair $xn5 $yn5 -1 $yvss
-gate_via npair $xn5 $yn5 1
-vwire m2 $xn5 [expr {$yn5 + [g npair gy]}] $chsu
-via via2 $xn5 $chsu
-set xpcn [strip npair $xn5 1]
-via via1 $xpcn $yn5
-vwire m2 $xpcn $yn5 $ypc
-via via2 $xpcn $ypc
+# DEGENERATION
+# Rc is drawn upright in its own cell and placed turned, so its segments
+# run along x. Segment 1 starts at NC0 on the right, next to Rx, and
+# segment 80 ends on the ring at the top. Both arrays have a dummy segment
+# at each end, shorted to the ring.
+set rcsegments 80
+set rcpitch 0.54
+set rcend 33.9  ;# outer half of the end contacts
+set rcring 22.6  ;# ring beside the outer segments
+set rcringend 34.975  ;# ring beyond the segment ends
+set rccontact 33.34  ;# centre of the end contacts
+cellname create rcomp
+load rcomp
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_generic_po_draw [dict merge [sky130::sky130_fd_pr__res_generic_po_defaults] \
+    [list l 64.52 nx [expr {$rcsegments + 2}]]]
+cellname create rcarray
+load rcarray
+place rcomp 0 0
+proc rcsegment {k} {
+    return [expr {($k - ($::rcsegments + 1) / 2.0) * $::rcpitch}]
+}
+proc rcstrap {k1 k2 end} {
+    rect m1 [expr {[rcsegment $k1] - 0.115}] [expr {$end * ($::rcend - 0.5)}] \
+        [expr {[rcsegment $k2] + 0.115}] [expr {$end * ($::rcend + 0.49)}]
+}
+for {set k 1} {$k < $rcsegments} {incr k} {
+    rcstrap $k [expr {$k + 1}] [expr {$k % 2 ? 1 : -1}]
+}
+foreach end {-1 1} {
+    rect m1 [expr {-$rcring - 0.2}] [expr {$end * ($rcend - 0.5)}] \
+        [expr {[rcsegment 0] + 0.115}] [expr {$end * ($rcend + 0.49)}]
+    mcon [expr {-$rcring}] [expr {$end * $rcend}] 0.17 0.6
+    set first [expr {$end < 0 ? $rcsegments : $rcsegments + 1}]
+    rect m1 [expr {[rcsegment $first] - 0.115}] [expr {$end * ($rcend - 0.5)}] \
+        [expr {$rcring + 0.2}] [expr {$end * ($rcend + 0.49)}]
+    mcon $rcring [expr {$end * $rcend}] 0.17 0.6
+}
+load alc_core
+set xrc [expr {-17.3 + $rcringend}]
+set yrc [expr {$ybase + $rcring}]
+place rcarray $xrc $yrc 270
+set yc0 [expr {$yrc + [rcsegment 1]}]
+set xc0 [expr {$xrc + $rccontact}]
+via via1 $xc0 $yc0
+mcon [expr {$xrc + $rcringend}] $yrail 0.17 0.17
+stack [expr {$xrc + $rcringend}] $yrail 1 3
+
+# Rx: NC0 on segment 1, NR on segment 2, NR1 across the top
+set rxpitch 0.83
+set rxring [expr {1.5 * $rxpitch + 0.74}]
+set rxend 12.57
+set rxringend 14.22
+set xrx [expr {$xrc + $rcringend + $ringgap + $rxring}]
+set yrx [expr {$ybase + $rxringend}]
+cellname create rx
+load rx
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_xhigh_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] {l 23.15 nx 4}]
+load alc_core
+place rx $xrx $yrx
+proc rxsegment {k} {
+    return [expr {$::xrx + ($k - 1.5) * $::rxpitch}]
+}
+rect m1 [expr {[rxsegment 1] - 0.125}] [expr {$yrx + $rxend - 0.5}] \
+    [expr {[rxsegment 2] + 0.125}] [expr {$yrx + $rxend + 0.5}]
+foreach end {-1 1} {
+    set y [expr {$yrx + $end * $rxend}]
+    rect m1 [expr {$xrx - $rxring - 0.2}] [expr {$y - 0.5}] [expr {[rxsegment 0] + 0.125}] [expr {$y + 0.5}]
+    mcon [expr {$xrx - $rxring}] $y 0.17 0.6
+    rect m1 [expr {[rxsegment 3] - 0.125}] [expr {$y - 0.5}] [expr {$xrx + $rxring + 0.2}] [expr {$y + 0.5}]
+    mcon [expr {$xrx + $rxring}] $y 0.17 0.6
+}
+via via1 [rxsegment 1] $yc0
+hwire m2 $yc0 $xc0 [rxsegment 1]
+mcon [expr {$xrx + $rxring}] $yrail 0.17 0.17
+stack [expr {$xrx + $rxring}] $yrail 1 3
 
 # K = 8 PAIR
 # XN1 in the centre of a 3 x 3 block of equal units, ringed by dummies.
-# Metal2 buses run along each row, metal3 joins the rows at the sides.
-set xpair 4.0
-set ypair -78.68
+# Drawn in its own cell about its centre and placed turned: rows there are
+# columns here. Metal2 buses run along each row, metal3 joins the rows.
 set pairpitch [expr {2 * [g npair rx]}]
 set pairrow [expr {2 * [g npair ry]}]
-set xnr [expr {$xpair - 2.0}]
-set xnx2 [expr {$xpair + 4 * $pairpitch}]
-set xpairsu [expr {$xpair + 2 * $pairpitch}]
-set ycentre [expr {$ypair + 2 * $pairrow}]
+set xnr [expr {-2 * $pairpitch - 2.0}]
+set xnx2 $pairpitch
+set xnx1 [g npair sd]
+set pairhalfx [expr {2.5 * $pairpitch}]
+set pairhalfy [expr {2.5 * $pairrow}]
+set ysuexit [expr {2 * $pairrow}]
+cellname create pair
+load pair
 for {set row 0} {$row < 5} {incr row} {
-    set y [expr {$ypair + $row * $pairrow}]
+    set y [expr {($row - 2) * $pairrow}]
     for {set column 0} {$column < 5} {incr column} {
-        set x [expr {$xpair + $column * $pairpitch}]
+        set x [expr {($column - 2) * $pairpitch}]
         place npair $x $y
         if {$row == 0 || $row == 4 || $column == 0 || $column == 4} {
             dummy npair $x $y [expr {$column == 4 ? 1 : -1}]
         }
     }
-    stack $xpair [expr {$y + [g npair gy]}] 1 3
+    stack [expr {-2 * $pairpitch}] [expr {$y + [g npair gy]}] 1 3
 }
-vwire m3 $xpair [expr {$ypair + 4 * $pairrow + [g npair gy] + 0.17}] -88
+vwire m3 [expr {-2 * $pairpitch}] [expr {-$pairhalfy}] $pairhalfy 1.0
 
 for {set row 1} {$row < 4} {incr row} {
-    set y [expr {$ypair + $row * $pairrow}]
-    hwire m2 [expr {$y + 2}] $xnr [expr {$xpair + 3 * $pairpitch + 3.3}]
-    hwire m2 [expr {$y - 2}] [expr {$xpair + $pairpitch - 3.3}] $xnx2
+    set y [expr {($row - 2) * $pairrow}]
+    hwire m2 [expr {$y + 2}] $xnr [expr {$pairpitch + 3.3}]
+    hwire m2 [expr {$y - 2}] [expr {-$pairpitch - 3.3}] $xnx2
     via via2 $xnr [expr {$y + 2}]
     via via2 $xnx2 [expr {$y - 2}]
     foreach column {1 2 3} {
-        set x [expr {$xpair + $column * $pairpitch}]
+        set x [expr {($column - 2) * $pairpitch}]
         set dside [expr {$column == 2 ? 1 : -1}]
         if {$row == 2 && $column == 2} {
             via via1 [strip npair $x -1] [expr {$y + 4}]
@@ -562,22 +659,38 @@ for {set row 1} {$row < 4} {incr row} {
             via via1 [strip npair $x [expr {-$dside}]] [expr {$y + 2}]
         }
     }
-    gate_line npair $y [expr {$xpair + $pairpitch}] [expr {$xpair + 3 * $pairpitch}]
-    stack $xpairsu [expr {$y + [g npair gy]}] 1 3
+    gate_line npair $y [expr {-$pairpitch}] $pairpitch
+    stack 0 [expr {$y + [g npair gy]}] 1 3
 }
-hwire m2 [expr {$ycentre + 4}] $xpair [strip npair $xpairsu -1]
-via via2 $xpair [expr {$ycentre + 4}]
-set ytopsu -19.5
-vwire m3 $xpairsu [expr {$ypair + $pairrow + [g npair gy]}] $ytopsu
-via via2 $xpairsu $ytopsu
-vwire m2 $xpairsu $ytopsu $chsu
-via via2 $xpairsu $chsu
+
+# XN1 source to VSS, drain out to XN1U
+hwire m2 4 [expr {-2 * $pairpitch}] [strip npair 0 -1]
+via via2 [expr {-2 * $pairpitch}] 4
+via via2 $xnx1 -4
+vwire m3 $xnx1 -4 [expr {-$pairhalfy}]
+
+# NR out to Rx, NX2 out to the self-cascodes, SU out to the channel
+vwire m3 $xnr [expr {-$pairrow + 2}] $pairhalfy
+vwire m3 $xnx2 [expr {$pairrow - 2}] [expr {-$pairhalfy}]
+vwire m3 0 [expr {-$pairrow + [g npair gy]}] [expr {$ysuexit + 0.17}]
+hwire m3 $ysuexit -0.19 $pairhalfx
+load alc_core
+
+set xpair [expr {$xrx + $rxring + $ringgap + $pairhalfy}]
+set ypair [expr {$ybase + $pairhalfx}]
+place pair $xpair $ypair 270
+set ynr [expr {$ypair + $xnr}]
+hwire m3 $ynr [rxsegment 2] [expr {$xpair - $pairhalfy}] 0.38
+stack [rxsegment 2] $ynr 1 3
+set xsupair [expr {$xpair - $ysuexit}]
+vwire m3 $xsupair [expr {$ypair + $pairhalfx}] $chsu
 
 # SELF-CASCODES
-# XN1U in the middle of the eight XN2U devices, a dummy at each end
-set xself 44.0
+# XN1U in the middle of the eight XN2U devices, a dummy at each end. The
+# NX1 and NX2 buses sit at the heights where the pair's lines leave it.
 set selfpitch [expr {2 * [g nself rx]}]
-set yself $ycentre
+set xself [expr {$xpair + $pairhalfy + $ringgap + [g nself rx]}]
+set yself [expr {$ybase + [g nself ry]}]
 for {set k 0} {$k < 11} {incr k} {
     place nself [expr {$xself + $k * $selfpitch}] $yself
 }
@@ -585,10 +698,11 @@ dummy nself $xself $yself -1
 dummy nself [expr {$xself + 10 * $selfpitch}] $yself 1
 set xselfend [expr {$xself + 10 * $selfpitch}]
 stack $xselfend [expr {$yself + [g nself gy]}] 1 3
-vwire m3 $xselfend [expr {$yself + [g nself gy]}] -88
-set ypb [expr {$yself + 8}]
-set ynx2 [expr {$yself - 8}]
-set ynx1 [expr {$ycentre - 4}]
+vwire m3 $xselfend $yvss $yrail
+
+set ynx1 [expr {$ypair + $xnx1}]
+set ynx2 [expr {$ypair + $xnx2}]
+set ypb [expr {$yself + 13.0}]
 foreach k {1 2 3 4 6 7 8 9} {
     set x [expr {$xself + $k * $selfpitch}]
     set sside [expr {($k == 1 || $k == 3 || $k == 6 || $k == 8) ? 1 : -1}]
@@ -599,13 +713,16 @@ set xn1u [expr {$xself + 5 * $selfpitch}]
 via via1 [strip nself $xn1u -1] $ynx1
 diode_strap nself $xn1u $yself 1
 gate_line nself $yself [expr {$xself + $selfpitch}] [expr {$xself + 9 * $selfpitch}]
-hwire m2 $ynx1 [strip npair $xpairsu 1] [strip nself $xn1u -1]
-via via1 [strip npair $xpairsu 1] $ynx1
-hwire m2 $ynx2 $xnx2 [expr {$xself + 9 * $selfpitch + 1.3}]
-via via2 $xnx2 $ynx2
-vwire m3 $xnx2 [expr {$ypair + $pairrow - 2}] [expr {$ypair + 3 * $pairrow - 2}]
-set xpbrise 81.5
-hwire m2 $ypb [expr {$xself + $selfpitch - 1.3}] $xpbrise
+
+set xpairend [expr {$xpair + $pairhalfy}]
+foreach y [list $ynx1 $ynx2] {
+    hwire m3 $y $xpairend [expr {$xself + 0.19}] 0.38
+    via via2 $xself $y
+}
+hwire m2 $ynx1 $xself [strip nself $xn1u -1]
+hwire m2 $ynx2 $xself [expr {$xself + 9 * $selfpitch + 1.3}]
+hwire m2 $ypb [expr {$xself + $selfpitch - 1.3}] [expr {$xself + 9 * $selfpitch + 1.3}]
+set xpbrise 140.0
 vwire m2 $xpbrise $ypb $chpb
 via via2 $xpbrise $chpb
 set xsurise [expr {$xself + 6 * $selfpitch}]
@@ -613,57 +730,22 @@ gate_via nself $xsurise $yself
 vwire m2 $xsurise [expr {$yself + [g nself gy]}] $chsu
 via via2 $xsurise $chsu
 
-# DEGENERATION
-# Four segments in series and a dummy segment at each end, in one ring
-set xres -5.0
-set yres $ycentre
-cellname create rdeg
-load rdeg
-box values 0 0 0 0
-sky130::sky130_fd_pr__res_xhigh_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] {l 43 nx 6}]
-load alc_core
-place rdeg $xres $yres
-set segpitch 0.83
-proc segment {k} {
-    return [expr {$::xres + ($k - 2.5) * $::segpitch}]
-}
-set yend 22.5
-foreach {k1 k2 end} {1 2 -1 2 3 1 3 4 -1 4 5 1} {
-    rect m1 [expr {[segment $k1] - 0.125}] [expr {$yres + $end * 22.2}] \
-        [expr {[segment $k2] + 0.125}] [expr {$yres + $end * 23.2}]
-}
-set ring 2.815  ;# ring centre, from the generator's resistor spacing
-foreach end {-1 1} {
-    rect m1 [expr {[segment 5] - 0.125}] [expr {$yres + $end * 22.2}] \
-        [expr {$xres + $ring + 0.2}] [expr {$yres + $end * 23.2}]
-    mcon [expr {$xres + $ring}] [expr {$yres + $end * 22.7}] 0.17 0.6
-    rect m1 [expr {$xres - $ring - 1.0}] [expr {$yres + $end * 22.2}] \
-        [expr {[segment 0] + 0.125}] [expr {$yres + $end * 23.2}]
-    mcon [expr {$xres - $ring}] [expr {$yres + $end * 22.7}] 0.17 0.6
-}
-stack [expr {$xres - $ring - 0.7}] [expr {$yres - 22.7}] 1 3
-vwire m3 [expr {$xres - $ring - 0.7}] [expr {$yres - 22.7}] -88
-stack [segment 1] [expr {$yres + $yend}] 1 3
-hwire m3 [expr {$yres + $yend}] [segment 1] [expr {$xnr + 0.19}]
-vwire m3 $xnr [expr {$ypair + $pairrow + 2 - 0.17}] [expr {$yres + $yend + 0.17}]
-
 # SUPPLY RAIL AND PORTS
-hwire m3 -89 -12 182 2.0
-port VSS m3 -12 -90 -10 -88
-port VDD m3 -18 [expr {$top + 0.2}] -16 [expr {$top + 1.8}]
+hwire m3 $yrail -17.3 [expr {$xcap - 4.0}] 1.0
+port VSS m3 -17.3 [expr {$yrail - 0.5}] -15.3 [expr {$yrail + 0.5}]
+port VDD m3 -17.5 [expr {$top + 0.2}] -15.5 [expr {$top + 1.8}]
 for {set group 0} {$group < 6} {incr group} {
     set x [strip pcasc [expr {$xcasc + $group * $cascpitch}] 1]
-    port OUT$group m2 [expr {$x - 0.13}] [expr {$top + 3.5}] [expr {$x + 0.13}] [expr {$top + 4}]
+    port OUT$group m2 [expr {$x - 0.13}] [expr {$top + 0.2}] [expr {$x + 0.13}] [expr {$top + 0.7}]
 }
 
 # CHANNEL
 vwire m2 $pitch -4 $chpb
 via via2 $pitch $chpb
-hwire m3 $chpb $pitch $xdet
-hwire m3 $chsu $xpairsu $xn5
+hwire m3 $chpb $pitch $xpbrise
+hwire m3 $chsu $xsu3 $xsurise
 hwire m3 $chdet $xdetnet $xcap
-hwire m3 $yvss 75.5 180
-vwire m3 179.5 $yvss -88
+hwire m3 $yvss [expr {$xleak - [g nleak rx] - 0.4}] [expr {$xswitch - 1.0}]
 
 # OUTPUT
 file mkdir build/layout

@@ -34,38 +34,86 @@ XN2UH PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.
 * a branch at tt and 27 C.
 XRX1 NR NR1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=23.15  $ Rx, 2 x 171 kohm
 XRX2 NR1 NC0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=23.15
-XRC1 NC0 NC1 sky130_fd_pr__res_generic_po w=0.33 l=161.3  $ Rc, 32 x 28.4 kohm, min width
-XRC2 NC1 NC2 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC3 NC2 NC3 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC4 NC3 NC4 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC5 NC4 NC5 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC6 NC5 NC6 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC7 NC6 NC7 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC8 NC7 NC8 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC9 NC8 NC9 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC10 NC9 NC10 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC11 NC10 NC11 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC12 NC11 NC12 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC13 NC12 NC13 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC14 NC13 NC14 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC15 NC14 NC15 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC16 NC15 NC16 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC17 NC16 NC17 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC18 NC17 NC18 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC19 NC18 NC19 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC20 NC19 NC20 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC21 NC20 NC21 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC22 NC21 NC22 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC23 NC22 NC23 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC24 NC23 NC24 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC25 NC24 NC25 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC26 NC25 NC26 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC27 NC26 NC27 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC28 NC27 NC28 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC29 NC28 NC29 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC30 NC29 NC30 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC31 NC30 NC31 sky130_fd_pr__res_generic_po w=0.33 l=161.3
-XRC32 NC31 VSS sky130_fd_pr__res_generic_po w=0.33 l=161.3
+XRC1 NC0 NC1 sky130_fd_pr__res_generic_po w=0.33 l=64.52  $ Rc, 80 x 11.4 kohm, min width
+XRC2 NC1 NC2 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC3 NC2 NC3 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC4 NC3 NC4 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC5 NC4 NC5 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC6 NC5 NC6 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC7 NC6 NC7 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC8 NC7 NC8 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC9 NC8 NC9 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC10 NC9 NC10 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC11 NC10 NC11 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC12 NC11 NC12 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC13 NC12 NC13 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC14 NC13 NC14 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC15 NC14 NC15 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC16 NC15 NC16 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC17 NC16 NC17 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC18 NC17 NC18 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC19 NC18 NC19 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC20 NC19 NC20 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC21 NC20 NC21 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC22 NC21 NC22 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC23 NC22 NC23 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC24 NC23 NC24 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC25 NC24 NC25 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC26 NC25 NC26 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC27 NC26 NC27 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC28 NC27 NC28 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC29 NC28 NC29 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC30 NC29 NC30 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC31 NC30 NC31 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC32 NC31 NC32 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC33 NC32 NC33 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC34 NC33 NC34 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC35 NC34 NC35 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC36 NC35 NC36 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC37 NC36 NC37 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC38 NC37 NC38 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC39 NC38 NC39 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC40 NC39 NC40 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC41 NC40 NC41 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC42 NC41 NC42 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC43 NC42 NC43 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC44 NC43 NC44 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC45 NC44 NC45 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC46 NC45 NC46 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC47 NC46 NC47 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC48 NC47 NC48 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC49 NC48 NC49 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC50 NC49 NC50 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC51 NC50 NC51 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC52 NC51 NC52 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC53 NC52 NC53 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC54 NC53 NC54 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC55 NC54 NC55 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC56 NC55 NC56 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC57 NC56 NC57 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC58 NC57 NC58 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC59 NC58 NC59 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC60 NC59 NC60 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC61 NC60 NC61 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC62 NC61 NC62 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC63 NC62 NC63 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC64 NC63 NC64 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC65 NC64 NC65 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC66 NC65 NC66 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC67 NC66 NC67 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC68 NC67 NC68 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC69 NC68 NC69 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC70 NC69 NC70 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC71 NC70 NC71 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC72 NC71 NC72 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC73 NC72 NC73 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC74 NC73 NC74 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC75 NC74 NC75 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC76 NC75 NC76 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC77 NC76 NC77 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC78 NC77 NC78 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC79 NC78 NC79 sky130_fd_pr__res_generic_po w=0.33 l=64.52
+XRC80 NC79 VSS sky130_fd_pr__res_generic_po w=0.33 l=64.52
 
 * PB DIODE, 4 STRINGS OF 4 UNITS
 * Every branch copies this diode, so its Vt error moves all six branches
