@@ -18,18 +18,24 @@ let temps[1] = 27
 let temps[2] = 70
 let gm = vector(3)
 let branch = vector(3)
+let across_rx = vector(3)
+let across_rc = vector(3)
 let index = 0
 while index < 3
   let celsius = temps[index]
   option temp=$&celsius
   op
   let branch[index] = op.i(VB0)
+  let across_rx[index] = op.v(xcore.xref.nr) - op.v(xcore.xref.nc0)
+  let across_rc[index] = op.v(xcore.xref.nc0)
   ac dec 1 10 10
   let gm[index] = 1/mean(abs(v(in0)))
   let index = index + 1
 end
 print branch
 print gm
+let celsius = temps
 .endc
+.include benches/measure/silicon.spice
 .include benches/measure/gm_change.spice
 .end

@@ -1,17 +1,58 @@
-alcbiastree branch mismatch: one sample of branches 0 and 5
+alcbiastree branch mismatch: one sample of branches 0 and 5, and branch 0 in silicon
 .param vdd=1.8
 
-VSUP vsup 0 PWL(0 0 10u {vdd})
+* The operating point takes the DC value, and the transient the ramp.
+VSUP vsup 0 dc {vdd} PWL(0 0 10u {vdd})
 RSUP vsup vdd 2
+.csparam supply_v = {vdd}
 .include benches/common/core_fixture.spice
 
+* Simulation temperature as a voltage, on its own node
+BTEMP tempnode 0 V=temper
+RTEMP tempnode 0 1G
+
 .control
+
+* START-UP
+* The branches still creep by a few % after 200 us at ss_cold and take milliseconds to settle, so the
+* figures come from the operating point. The transient only shows that the sample starts into it.
 tran 0.5u 200u uic
-meas tran first avg i(VB0) from=180u to=200u
-meas tran last avg i(VB5) from=180u to=200u
+meas tran started avg i(VB0) from=180u to=200u
+set started = "$&started"
+
+* OPERATING POINT
+op
+let node_max_v = max(max(v(xcore.pb), v(xcore.pc)), max(v(xcore.su), v(xcore.xref.nr)))
+let node_min_v = min(min(v(xcore.pb), v(xcore.pc)), min(v(xcore.su), v(xcore.xref.nc0)))
+print node_max_v node_min_v
+if node_max_v > v(vdd) + 0.1 | node_min_v < -0.1 | v(vdd) < supply_v - 0.1
+  echo Error: false operating point
+  quit 1
+end
+let first = i(VB0)
+let last = i(VB5)
+let started_pct = 100*($started/first - 1)
+print started_pct
+if abs(started_pct) > 10
+  echo Error: the operating point is not the state that the sample starts into
+  quit 1
+end
+
+* FIGURES
 let pair_pct = 200*(first - last)/(first + last)
 print pair_pct
 let branch_na = first*1e9
 print branch_na
+let across_rx = v(xcore.xref.nr) - v(xcore.xref.nc0)
+let across_rc = v(xcore.xref.nc0)
+let celsius = v(tempnode)
+.endc
+
+.include benches/measure/silicon.spice
+
+* SILICON
+.control
+let silicon_na = branch_na*silicon_scale
+print celsius tc1_xhigh silicon_na
 .endc
 .end

@@ -20,6 +20,8 @@ def run_deck(name):
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
     errors = [line for line in lines if "Error" in line or "failed!" in line]
+    if result.returncode != 0:
+        errors.append(f"ngspice exited {result.returncode}")
     return figures, errors
 
 
@@ -121,17 +123,55 @@ class HeldLevel(DeckMeasureCase):
 
 
 class GmChange(DeckMeasureCase):
-    # The expected values follow from the kit's tc1 and tc2 at 2000 ohm/sq and tnom 25 C.
+    # Rx reads 20 mV at every temperature and Rc 2.55 to 2.8 times that. The expected values follow
+    # from the kit's tc1 and tc2 at 2000 ohm/sq and tnom 25 C on Rx alone.
 
     def test_cold_worst(self):
         figures = self.figures("gm_cold_worst.sp")
         self.assertAlmostEqual(figures["simulated_change_pct"][0], 5.0, delta=0.01)
-        self.assertAlmostEqual(figures["change_pct"][0], 13.49, delta=0.02)
+        self.assertAlmostEqual(figures["change_pct"][0], 6.770, delta=0.005)
 
     def test_hot_worst(self):
         figures = self.figures("gm_hot_worst.sp")
         self.assertAlmostEqual(figures["simulated_change_pct"][0], 6.0, delta=0.01)
-        self.assertAlmostEqual(figures["change_pct"][0], 17.94, delta=0.02)
+        self.assertAlmostEqual(figures["change_pct"][0], 8.928, delta=0.005)
+
+    def test_pair_flatness_hot_worst(self):
+        self.assertAlmostEqual(self.figures("gm_cold_worst.sp")["resistance_flatness_pct"][0], 0.5237, delta=0.001)
+
+    def test_pair_flatness_cold_worst(self):
+        self.assertAlmostEqual(self.figures("gm_hot_worst.sp")["resistance_flatness_pct"][0], 1.6771, delta=0.001)
+
+
+class Silicon(DeckMeasureCase):
+    # Rs 2300 ohm/sq at 0 C gives a = 0.0671875 on Rx, and Rs 1700 at 70 C gives a = -0.0974325.
+
+    def test_rx_below_rc(self):
+        figures = self.figures("silicon_rx_first.sp")
+        self.assertAlmostEqual(figures["silicon_scale"][0], 0.982070, delta=1e-5)
+        self.assertAlmostEqual(figures["silicon_pair"][0], 3.747188, delta=1e-5)
+
+    def test_rc_below_rx(self):
+        figures = self.figures("silicon_rc_first.sp")
+        self.assertAlmostEqual(figures["silicon_scale"][0], 0.953352, delta=1e-5)
+        self.assertAlmostEqual(figures["silicon_pair"][0], 1.440322, delta=1e-5)
+
+    def test_hot_low_sheet(self):
+        figures = self.figures("silicon_hot_low_sheet.sp")
+        self.assertAlmostEqual(figures["silicon_scale"][0], 1.027627, delta=1e-5)
+        self.assertAlmostEqual(figures["silicon_pair"][0], 3.581068, delta=1e-5)
+
+    def test_missing_rc_voids_run(self):
+        self.assertVoided("silicon_no_rc.sp")
+
+    def test_negative_rx_voids_run(self):
+        self.assertVoided("silicon_negative_rx.sp")
+
+    def test_missing_sheet_resistance_voids_run(self):
+        self.assertVoided("silicon_no_sheet.sp")
+
+    def test_unequal_lengths_void_run(self):
+        self.assertVoided("silicon_two_temperatures.sp")
 
 
 if __name__ == "__main__":

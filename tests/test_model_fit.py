@@ -140,14 +140,29 @@ class ResistorCorrection(unittest.TestCase):
         self.assertAlmostEqual(tc2, 2.7e-6, delta=1e-15)
         self.assertAlmostEqual(tnom, 25.0, delta=1e-12)
 
-    def test_cold_raises_the_resistor(self):
-        self.assertAlmostEqual(measure.silicon_factor(-2.62e-3, 2.7e-6, 25.0, 0.0), 1 / 1.0671875, delta=1e-9)
+    def test_cold_raises_the_xhigh_part(self):
+        factor = measure.silicon_factor(-2.62e-3, 2.7e-6, 25.0, 0.0, 1.0, 2.68)
+        self.assertAlmostEqual(factor, 3.68 / (1.0671875 + 2.68), delta=1e-9)
 
-    def test_hot_lowers_the_resistor(self):
-        self.assertAlmostEqual(measure.silicon_factor(-2.32e-3, 2.7e-6, 25.0, 70.0), 1 / 0.9010675, delta=1e-9)
+    def test_parts_in_the_other_order(self):
+        factor = measure.silicon_factor(-2.62e-3, 2.7e-6, 25.0, 0.0, 2.68, 1.0)
+        self.assertAlmostEqual(factor, 3.68 / (2.68 * 1.0671875 + 1.0), delta=1e-9)
+
+    def test_hot_lowers_the_xhigh_part(self):
+        factor = measure.silicon_factor(-2.32e-3, 2.7e-6, 25.0, 70.0, 1.0, 2.68)
+        self.assertAlmostEqual(factor, 3.68 / (0.9010675 + 2.68), delta=1e-9)
+
+    def test_voltages_stand_for_resistances(self):
+        volts = measure.silicon_factor(-2.47e-3, 2.7e-6, 25.0, 0.0, 10e-3, 26.8e-3)
+        self.assertAlmostEqual(volts, measure.silicon_factor(-2.47e-3, 2.7e-6, 25.0, 0.0, 171e3, 458.28e3), delta=1e-12)
 
     def test_no_correction_at_tnom(self):
-        self.assertEqual(measure.silicon_factor(-2.47e-3, 2.7e-6, 25.0, 25.0), 1.0)
+        self.assertEqual(measure.silicon_factor(-2.47e-3, 2.7e-6, 25.0, 25.0, 1.0, 2.68), 1.0)
+
+    def test_missing_or_garbled_part_fails(self):
+        for xhigh, other in ((None, 2.68), (1.0, None), (0.0, 2.68), (1.0, -2.68), (float("nan"), 2.68), ("1.0", 2.68)):
+            with self.subTest(xhigh=xhigh, other=other), self.assertRaises(MeasureError):
+                measure.silicon_factor(-2.47e-3, 2.7e-6, 25.0, 0.0, xhigh, other)
 
     def test_monte_carlo_switch_on_fails(self):
         with self.assertRaises(MeasureError):
@@ -160,6 +175,38 @@ class ResistorCorrection(unittest.TestCase):
     def test_missing_header_fails(self):
         with self.assertRaises(MeasureError):
             self.coefficients("no_such_kit")
+
+
+class SiliconRange(unittest.TestCase):
+    # The kit case is at 2300 ohm/sq, and 0 C gives a = 0.0671875 on the res_xhigh_po part.
+    HEADER = CASES / "kit" / "header.spice"
+    CURRENTS = [[250.0] * 6, [200.0] * 6]
+
+    def test_each_level_by_its_own_pair(self):
+        low, high, kit = fit.silicon_range(self.HEADER, 0.0, self.CURRENTS, [(1.0, 2.68), (2.68, 1.0)])
+        self.assertAlmostEqual(low, 200.0 * 3.68 / (2.68 * 1.0671875 + 1.0), delta=1e-6)
+        self.assertAlmostEqual(high, 250.0 * 3.68 / (1.0671875 + 2.68), delta=1e-6)
+
+    def test_pairs_in_the_other_order(self):
+        low, high, kit = fit.silicon_range(self.HEADER, 0.0, self.CURRENTS, [(2.68, 1.0), (1.0, 2.68)])
+        self.assertAlmostEqual(low, 200.0 * 3.68 / (1.0671875 + 2.68), delta=1e-6)
+        self.assertAlmostEqual(high, 250.0 * 3.68 / (2.68 * 1.0671875 + 1.0), delta=1e-6)
+
+    def test_missing_pair_fails(self):
+        with self.assertRaises(MeasureError):
+            fit.silicon_range(self.HEADER, 0.0, self.CURRENTS, [(1.0, 2.68)])
+
+    def test_pair_voltages_by_window(self):
+        table = measure.read_table(CASES / "pair_levels.txt")
+        pairs = fit.level_pair_voltages(table, [(0.0, 4.0), (6.0, 10.0)])
+        for (xhigh, other), expected in zip(pairs, [(10e-3, 26.8e-3), (30e-3, 20e-3)]):
+            self.assertAlmostEqual(xhigh, expected[0], delta=1e-12)
+            self.assertAlmostEqual(other, expected[1], delta=1e-12)
+
+    def test_missing_pair_column_fails(self):
+        table = measure.read_table(CASES / "pair_no_middle.txt")
+        with self.assertRaises(MeasureError):
+            fit.level_pair_voltages(table, [(0.0, 4.0)])
 
 
 class Agreement(unittest.TestCase):

@@ -16,6 +16,8 @@ SUPPLY_RANGE = (1.62, 1.8, 1.98)
 CHECK_LEVELS = (1.75, 1.66, 1.85, 1.94)
 HELD_BRANCH = 2
 PARALLEL = 2
+PAIR_TOP = "v(xtop.xcore.xref.nr)"          # Rx from here to PAIR_MIDDLE
+PAIR_MIDDLE = "v(xtop.xcore.xref.nc0)"      # Rc from here to ground
 
 # TIMELINE, IN US
 # A supply step kicks every branch by a few % and the reference takes tens of us to recover,
@@ -163,7 +165,7 @@ def transient_control(saved, stop):
 
 def staircase_deck(title, top, points, stop, held=False):
     """Supply staircase with the tree idle, the control pins tied off by a standard cell."""
-    saved = f"v(vdd) v(rdy) {BRANCHES} i(VIDD)" + (" i(VHOLD)" if held else "")
+    saved = f"v(vdd) v(rdy) {BRANCHES} i(VIDD) {PAIR_TOP} {PAIR_MIDDLE}" + (" i(VHOLD)" if held else "")
     return deck_head(title, top) + "\n".join([
         supply_source(points),
         "XTIE 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1",
@@ -341,6 +343,19 @@ def level_currents(table, windows, held=False):
     return result
 
 
+def level_pair_voltages(table, windows):
+    """Average volts across Rx and across Rc of the reference over each window."""
+    missing = [name for name in ("time", PAIR_TOP, PAIR_MIDDLE) if name not in table]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the run's table")
+    times = table["time"]
+    result = []
+    for start, stop in windows:
+        top, middle = (measure.average(times, table[name], start * 1e-6, stop * 1e-6) for name in (PAIR_TOP, PAIR_MIDDLE))
+        result.append((top - middle, middle))
+    return result
+
+
 def mean_fraction(table, reference):
     """The six branches' mean at each time point, each against its own reference current in nA."""
     branches = [table[f"i(vb{k})"] for k in range(6)]
@@ -389,7 +404,7 @@ def fit_supply_run(table, plan):
     half = [volts / 2 for volts in table["v(vdd)"]]
     ready = measure.crossing(times, [rdy - middle for rdy, middle in zip(table["v(rdy)"], half)], 0.0, after=good)
     fitted["rdy_delay_us"] = (ready - good) * 1e6
-    return fitted, currents
+    return fitted, currents, level_pair_voltages(table, plan["windows"])
 
 
 def fit_observe_run(table, plan, line_per_v, vdd):
@@ -458,13 +473,17 @@ def write_plusargs(folder, fitted):
 
 # SILICON ESTIMATE
 
-def silicon_range(header, temp, currents):
+def silicon_range(header, temp, currents, pairs):
+    """Least and greatest branch current in silicon, each level corrected by its own Rx and Rc."""
+    if len(currents) != len(pairs) or not currents:
+        raise MeasureError(f"{len(currents)} levels of branch currents for {len(pairs)} of the resistor pair")
     files, params = measure.header_files(header)
     rs = measure.sheet_resistance(files, params)
     tc1, tc2, tnom = measure.body_coefficients(files, rs)
-    factor = measure.silicon_factor(tc1, tc2, tnom, temp)
-    low, high = measure.extremes(current * factor for row in currents for current in row)
-    return low, high, {"rs": rs, "tc1": tc1, "tc2": tc2, "tnom": tnom, "factor": factor}
+    factors = [measure.silicon_factor(tc1, tc2, tnom, temp, xhigh, other) for xhigh, other in pairs]
+    low, high = measure.extremes(current * factor for row, factor in zip(currents, factors) for current in row)
+    return low, high, {"rs": rs, "tc1": tc1, "tc2": tc2, "tnom": tnom, "factors": factors,
+                       "ratio": [other / xhigh for xhigh, other in pairs]}
 
 
 def main():
@@ -489,7 +508,7 @@ def main():
     }
     run_decks(folder, decks)
 
-    fitted, supply_currents = fit_supply_run(measure.read_table(folder / "supply" / "run.txt"), supply)
+    fitted, supply_currents, supply_pairs = fit_supply_run(measure.read_table(folder / "supply" / "run.txt"), supply)
     fitted |= fit_observe_run(measure.read_table(folder / "observe" / "run.txt"), observe, fitted["line_per_v"], vdd)
     fitted |= fit_window_run(measure.read_table(folder / "window" / "low.txt"), measure.read_table(folder / "window" / "high.txt"), vdd)
     write_plusargs(folder, fitted)
@@ -514,9 +533,10 @@ def main():
         print(f"check {level} V: transistors " + " ".join(f"{value:.5g}" for value in row)
               + ", model " + " ".join(f"{value:.5g}" for value in model_row))
 
-    low, high, kit = silicon_range(os.environ["SIGNOFF_HEADER"], temp, supply_currents)
+    low, high, kit = silicon_range(os.environ["SIGNOFF_HEADER"], temp, supply_currents, supply_pairs)
     print(f"resistor at {corner}: Rs {kit['rs']:.6g} ohm/sq, tc1 {kit['tc1']:.6g}, tc2 {kit['tc2']:.6g}, "
-          f"tnom {kit['tnom']:.6g} C, branch factor {kit['factor']:.6g} at {temp:g} C")
+          f"tnom {kit['tnom']:.6g} C, Rc/Rx {min(kit['ratio']):.6g} to {max(kit['ratio']):.6g}, "
+          f"branch factor {min(kit['factors']):.6g} to {max(kit['factors']):.6g} at {temp:g} C")
 
     error = measure.error_pct([row[4] for row in rows], [row[3] for row in rows])
     print(f"error_pct = {error:.6g}")

@@ -155,13 +155,19 @@ def ratio_at_trip(gate, ratio, output, half):
 
 # SILICON ESTIMATE
 
-def silicon_factor(tc1, tc2, tnom, temp):
-    """Branch current with the resistor's temperature coefficient over the current without it."""
+def silicon_factor(tc1, tc2, tnom, temp, xhigh, other):
+    """Current set by the pair in silicon over the simulated one, with the body coefficient put back on the res_xhigh_po part.
+
+    xhigh and other are the simulated resistances of the res_xhigh_po part and of the rest, or the
+    voltages across them in the same run."""
+    for name, value in (("res_xhigh_po part", xhigh), ("other part", other)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"the {name} of the pair reads {value!r}")
     delta = temp - tnom
-    resistance = 1 + tc1 * delta + tc2 * delta * delta
-    if resistance <= 0:
-        raise MeasureError(f"resistor factor {resistance:.4g} at {temp} C")
-    return 1 / resistance
+    body = 1 + tc1 * delta + tc2 * delta * delta
+    if body <= 0:
+        raise MeasureError(f"resistor factor {body:.4g} at {temp} C")
+    return (xhigh + other) / (xhigh * body + other)
 
 
 def extremes(values):

@@ -73,3 +73,11 @@ for step in range(11):
     rows.append((step * 1e-6, *branches, 80e-9))
 write("held_levels.txt", ["time"] + [f"i(vb{k})" for k in range(6)] + ["i(vhold)"], rows)
 write("held_no_hold.txt", ["time"] + [f"i(vb{k})" for k in range(6)], [row[:-1] for row in rows])
+
+# RESISTOR PAIR
+# 10 us of steady reference nodes: NR at 36.8 mV over NC0 at 26.8 mV up to 5 us,
+# then NR at 50 mV over NC0 at 20 mV, so Rx reads 10 then 30 mV and Rc 26.8 then 20 mV.
+top, middle = "v(xtop.xcore.xref.nr)", "v(xtop.xcore.xref.nc0)"
+rows = [(step * 1e-6, 36.8e-3 if step <= 5 else 50e-3, 26.8e-3 if step <= 5 else 20e-3) for step in range(11)]
+write("pair_levels.txt", ["time", top, middle], rows)
+write("pair_no_middle.txt", ["time", top], [row[:2] for row in rows])
