@@ -7,6 +7,11 @@ RSUP vsup vdd 2
 .csparam supply_v = {vdd}
 .include benches/common/core_fixture.spice
 
+* Plain Newton from the zero start can drive res_xhigh_po's expression out of range at ff_hot and
+* prints an error, although gmin stepping then converges, so the operating point goes straight to
+* gmin stepping.
+.option noopiter
+
 * Simulation temperature as a voltage, on its own node
 BTEMP tempnode 0 V=temper
 RTEMP tempnode 0 1G
