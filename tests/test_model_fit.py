@@ -9,6 +9,7 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = Path("tests/cases/model")
+PAIR = ("v(xtop.xcore.xref.nr)", "v(xtop.xcore.xref.nc0)")
 TRANSISTORS = [250.0, 250.0, 170.0, 250.0, 250.0, 250.0] * 2
 
 
@@ -198,7 +199,7 @@ class SiliconRange(unittest.TestCase):
 
     def test_pair_voltages_by_window(self):
         table = measure.read_table(CASES / "pair_levels.txt")
-        pairs = fit.level_pair_voltages(table, [(0.0, 4.0), (6.0, 10.0)])
+        pairs = fit.level_pair_voltages(table, [(0.0, 4.0), (6.0, 10.0)], PAIR)
         for (xhigh, other), expected in zip(pairs, [(10e-3, 26.8e-3), (30e-3, 20e-3)]):
             self.assertAlmostEqual(xhigh, expected[0], delta=1e-12)
             self.assertAlmostEqual(other, expected[1], delta=1e-12)
@@ -206,7 +207,27 @@ class SiliconRange(unittest.TestCase):
     def test_missing_pair_column_fails(self):
         table = measure.read_table(CASES / "pair_no_middle.txt")
         with self.assertRaises(MeasureError):
-            fit.level_pair_voltages(table, [(0.0, 4.0)])
+            fit.level_pair_voltages(table, [(0.0, 4.0)], PAIR)
+
+
+class PairProbes(unittest.TestCase):
+
+    def probes(self, name):
+        return measure.pair_probes((CASES / name).read_text(), "xtop.xcore")
+
+    def test_extracted_core(self):
+        self.assertEqual(self.probes("core_extracted.spice"), ("v(xtop.xcore.xref_nr)", "v(xtop.xcore.xref_nc0)"))
+
+    def test_schematic_core(self):
+        self.assertEqual(self.probes("core_schematic.spice"), PAIR)
+
+    def test_reference_without_middle_fails(self):
+        with self.assertRaises(MeasureError):
+            self.probes("core_old_resistor.spice")
+
+    def test_cut_netlist_fails(self):
+        with self.assertRaises(MeasureError):
+            self.probes("core_cut.spice")
 
 
 class Agreement(unittest.TestCase):

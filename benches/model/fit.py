@@ -16,8 +16,6 @@ SUPPLY_RANGE = (1.62, 1.8, 1.98)
 CHECK_LEVELS = (1.75, 1.66, 1.85, 1.94)
 HELD_BRANCH = 2
 PARALLEL = 2
-PAIR_TOP = "v(xtop.xcore.xref.nr)"          # Rx from here to PAIR_MIDDLE
-PAIR_MIDDLE = "v(xtop.xcore.xref.nc0)"      # Rc from here to ground
 
 # TIMELINE, IN US
 # A supply step kicks every branch by a few % and the reference takes tens of us to recover,
@@ -163,9 +161,9 @@ def transient_control(saved, stop):
     ])
 
 
-def staircase_deck(title, top, points, stop, held=False):
+def staircase_deck(title, top, points, stop, pair, held=False):
     """Supply staircase with the tree idle, the control pins tied off by a standard cell."""
-    saved = f"v(vdd) v(rdy) {BRANCHES} i(VIDD) {PAIR_TOP} {PAIR_MIDDLE}" + (" i(VHOLD)" if held else "")
+    saved = f"v(vdd) v(rdy) {BRANCHES} i(VIDD) {' '.join(pair)}" + (" i(VHOLD)" if held else "")
     return deck_head(title, top) + "\n".join([
         supply_source(points),
         "XTIE 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1",
@@ -343,15 +341,15 @@ def level_currents(table, windows, held=False):
     return result
 
 
-def level_pair_voltages(table, windows):
+def level_pair_voltages(table, windows, pair):
     """Average volts across Rx and across Rc of the reference over each window."""
-    missing = [name for name in ("time", PAIR_TOP, PAIR_MIDDLE) if name not in table]
+    missing = [name for name in ("time", *pair) if name not in table]
     if missing:
         raise MeasureError(f"no {', '.join(missing)} in the run's table")
     times = table["time"]
     result = []
     for start, stop in windows:
-        top, middle = (measure.average(times, table[name], start * 1e-6, stop * 1e-6) for name in (PAIR_TOP, PAIR_MIDDLE))
+        top, middle = (measure.average(times, table[name], start * 1e-6, stop * 1e-6) for name in pair)
         result.append((top - middle, middle))
     return result
 
@@ -362,7 +360,7 @@ def mean_fraction(table, reference):
     return [sum(current * 1e9 / level for current, level in zip(point, reference)) / 6 for point in zip(*branches)]
 
 
-def fit_supply_run(table, plan):
+def fit_supply_run(table, plan, pair):
     times = table["time"]
     measure.covers(times, plan["points"][-1][0] * 1e-6, "supply run")
     top = max(volts for _, volts in plan["points"])
@@ -404,7 +402,7 @@ def fit_supply_run(table, plan):
     half = [volts / 2 for volts in table["v(vdd)"]]
     ready = measure.crossing(times, [rdy - middle for rdy, middle in zip(table["v(rdy)"], half)], 0.0, after=good)
     fitted["rdy_delay_us"] = (ready - good) * 1e6
-    return fitted, currents, level_pair_voltages(table, plan["windows"])
+    return fitted, currents, level_pair_voltages(table, plan["windows"], pair)
 
 
 def fit_observe_run(table, plan, line_per_v, vdd):
@@ -494,21 +492,22 @@ def main():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     top = top_copy(folder)
+    pair = measure.pair_probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "xtop.xcore")
 
     supply = supply_plan(vdd)
     check_points, check_windows = staircase(list(CHECK_LEVELS))
     observe, observe_text = observe_deck(f"alcbiastree model fit at {corner}: replicas and RR", top, vdd)
     decks = {
         "supply": staircase_deck(f"alcbiastree model fit at {corner}: supply staircase, start-up and fall", top,
-                                 supply["points"], supply["points"][-1][0]),
+                                 supply["points"], supply["points"][-1][0], pair),
         "check": staircase_deck(f"alcbiastree model check at {corner}: other supplies, branch 2 held", top,
-                                check_points, check_points[-1][0], held=True),
+                                check_points, check_points[-1][0], pair, held=True),
         "observe": observe_text,
         "window": deck_head(f"alcbiastree model fit at {corner}: window thresholds", top) + WINDOW_DECK,
     }
     run_decks(folder, decks)
 
-    fitted, supply_currents, supply_pairs = fit_supply_run(measure.read_table(folder / "supply" / "run.txt"), supply)
+    fitted, supply_currents, supply_pairs = fit_supply_run(measure.read_table(folder / "supply" / "run.txt"), supply, pair)
     fitted |= fit_observe_run(measure.read_table(folder / "observe" / "run.txt"), observe, fitted["line_per_v"], vdd)
     fitted |= fit_window_run(measure.read_table(folder / "window" / "low.txt"), measure.read_table(folder / "window" / "high.txt"), vdd)
     write_plusargs(folder, fitted)

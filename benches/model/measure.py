@@ -155,6 +155,40 @@ def ratio_at_trip(gate, ratio, output, half):
 
 # SILICON ESTIMATE
 
+def subcircuit(text, name):
+    """Lines of one .subckt block of a netlist, without continuations joined."""
+    block, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = True
+        elif inside and head == ".ends":
+            return block
+        elif inside:
+            block.append(line)
+    raise MeasureError(f"the netlist has no complete subcircuit {name}")
+
+
+def pair_probes(netlist, instance):
+    """Vectors of the reference's nets NR and NC0 (Rx from NR to NC0, Rc from NC0 to VSS) in alc_core.
+
+    An extracted core carries them as flat nets xref_nr and xref_nc0, a schematic core inside its
+    XREF instance of alc_reference.
+    """
+    core = subcircuit(netlist, "alc_core")
+    words = {word.lower() for line in core for word in line.split()}
+    if {"xref_nr", "xref_nc0"} <= words:
+        return f"v({instance}.xref_nr)", f"v({instance}.xref_nc0)"
+    if any(line.split()[0].lower() == "xref" and line.split()[-1].lower() == "alc_reference" for line in core):
+        reference = {word.lower() for line in subcircuit(netlist, "alc_reference") for word in line.split()}
+        if {"nr", "nc0"} <= reference:
+            return f"v({instance}.xref.nr)", f"v({instance}.xref.nc0)"
+    raise MeasureError("alc_core has neither the extracted nets xref_nr and xref_nc0 nor an XREF with NR and NC0")
+
+
 def silicon_factor(tc1, tc2, tnom, temp, xhigh, other):
     """Current set by the pair in silicon over the simulated one, with the body coefficient put back on the res_xhigh_po part.
 
