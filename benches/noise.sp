@@ -14,16 +14,14 @@ BTEMP tempnode 0 V=temper
 RTEMP tempnode 0 1G
 
 * RESISTOR NOISE
-* The kit's res_xhigh_po is a voltage-dependent resistor, which ngspice's .noise treats as noiseless.
-* Its thermal noise is put back as a current across the reference's resistor chain (xref_nr to ground,
-* a label of the drawn core) with a unit AC source, scaled by 4kT/R of the chain. The chain's
-* resistance comes from a copy of its four segments held at the same voltage.
-IRES 0 xcore.xref_nr dc 0 ac 0
+* The kit's res_xhigh_po is a voltage-dependent resistor, which ngspice's .noise treats as noiseless,
+* while res_generic_po is a plain resistor and makes its own noise. Rx's thermal noise is put back
+* as a current across it (xref_nr to xref_nc0, nets of the drawn core) with a unit AC source, scaled
+* by 4kT/R of Rx. Rx's resistance comes from a copy of its two segments held at the same voltage.
+IRES xcore.xref_nc0 xcore.xref_nr dc 0 ac 0
 VCAL cal 0 0
-XCAL1 cal cal1 0 sky130_fd_pr__res_xhigh_po w=0.35 l=43
-XCAL2 cal1 cal2 0 sky130_fd_pr__res_xhigh_po w=0.35 l=43
-XCAL3 cal2 cal3 0 sky130_fd_pr__res_xhigh_po w=0.35 l=43
-XCAL4 cal3 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=43
+XCAL1 cal cal1 0 sky130_fd_pr__res_xhigh_po w=0.35 l=23.15
+XCAL2 cal1 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=23.15
 
 .control
 
@@ -41,14 +39,15 @@ if node_max_v > v(vdd) + 0.1 | node_min_v < -0.1
   echo false operating point
   quit 1
 end
-set vchain = "$&v(xcore.xref_nr)"
+let across_rx = v(xcore.xref_nr) - v(xcore.xref_nc0)
+set vchain = "$&across_rx"
 set kelvin = "$&kelvin"
 
 * TRANSISTORS
 noise v(probe) VSUP dec 10 1 100k
 print noise2.onoise_total
 
-* CHAIN RESISTANCE
+* RX RESISTANCE
 alter VCAL dc = $vchain
 op
 let chain_kohm = $vchain/abs(i(VCAL))/1e3
