@@ -14,8 +14,14 @@ RMSEL2 mselsource2 msel2 1k
 
 .include benches/common/top_fixture.spice
 
+* KLU factors this matrix of about 3500 equations faster than the default solver, with the same
+* figures. Code 0 is served about 54 us after its msel edge, so its window opens while TP still
+* settles, and the 0.2 us step limit is kept for it.
+.option klu
+
 .control
-tran 0.2u 1.05m uic
+save i(VTP) i(VB0) i(VB1) i(VB2) i(VB3) i(VB4) i(VB5)
+tran 0.2u 1m uic
 meas tran pin0 avg i(VTP) from=360u to=400u
 meas tran branch0 avg i(VB0) from=360u to=400u
 meas tran pin1 avg i(VTP) from=460u to=500u

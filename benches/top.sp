@@ -12,8 +12,15 @@ RMSEL2 msel msel2 1k
 
 .include benches/common/top_fixture.spice
 
+* KLU factors this matrix of about 3500 equations faster than the default solver, with the same
+* figures. Keep the 0.2 us step limit, since the 2 us windows of dip.spice read up to 0.15% higher
+* at ff_hot with 0.5 us steps.
+.option klu
+
 .control
-save all
+save i(VIDD) i(VB0) i(VB1) i(VB2) i(VB3) i(VB4) i(VB5) i(VTAIL) v(vdd)
+save v(start) v(rdy) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(tpen) v(cmpen)
+save v(above_lo) v(above_hi) v(pass0) v(pass1) v(pass2) v(pass3) v(pass4) v(pass5)
 tran 0.2u 1.2m uic
 
 * IDLE SUPPLY, LESS THE DELIVERED BRANCHES
