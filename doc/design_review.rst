@@ -5,7 +5,9 @@ The plan was reviewed before design by reviewers who had only the
 specification and the plan. They worked cases by hand against the kit's model
 cards and Liberty files and simulated nothing. A second reading of the plan
 later added three cases (R1 to R3 below), and the first chip-to-chip mismatch
-run a fourth (R4). Every finding is listed with the failing case, its
+run a fourth (R4). Population runs of the first drawn design added a fifth
+(R5), and the review of the temperature-flat reference added findings 11,
+12 and 16. Every finding is listed with the failing case, its
 severity, what we did about it, and the bench or run that covers it. Rows
 named here are rows of ``signoff/alcbiastree.toml`` or of the locked limits it
 includes.
@@ -45,9 +47,10 @@ includes.
        silicon branch can sit near 380 nA while the simulation shows about
        336 nA.
      - serious
-     - Branches are centred at 245.9 nA at tt (startup bench), leaving
-       simulated 336.9 nA at ff_hot. The model bench puts the kit's tc1 and
-       tc2 back by hand and prints the silicon estimate, whose figures are in
+     - The degeneration is Rx of res_xhigh_po in series with Rc = 2.68 Rx of
+       res_generic_po, flat in silicon (findings 11 and 12), so the branch is
+       centred at 250 nA at tt. The model bench puts the kit's tc1 and tc2
+       back on Rx alone and prints the silicon estimate, whose figures are in
        the datasheet.
      - startup bench (branch_current, branch_accuracy); model bench, project
        rows silicon_min and silicon_max at every corner
@@ -104,8 +107,9 @@ includes.
      - Budget lines: reference current is m UT ln K / R, comparator capture
        time, CI time.
      - minor
-     - R found by simulation (four 45.4 um segments of 0.35 um
-       res_xhigh_po); the sequencer samples 50 and 60 us after a slot's
+     - R found by simulation (Rx two 23.15 um segments of 0.35 um
+       res_xhigh_po, Rc eighty 64.52 um segments of 0.33 um
+       res_generic_po); the sequencer samples 50 and 60 us after a slot's
        switch closes.
      - startup bench (branch_accuracy)
    * - R1
@@ -122,9 +126,10 @@ includes.
      - Branch and gm rows pass on a resistor without its temperature
        coefficient.
      - serious
-     - The gm bench applies the kit's tc1 and tc2 by hand and reports the
-       corrected change (the plain one is printed beside it). The model
-       bench does the same for the branch current.
+     - The gm bench applies the kit's tc1 and tc2 by hand to Rx, read from
+       the voltage across it in the same run, and reports the corrected
+       change (the plain one is printed beside it). The model bench does the
+       same for the branch current.
      - gm bench (diode_gm_tempco, stretch); model bench, rows silicon_min
        and silicon_max
    * - R3
@@ -146,3 +151,45 @@ includes.
        resistor re-centred for 245.9 nA at tt (doc/failures note).
      - mismatch bench, project row branch_spread (sigma over mean of branch 0
        over 30 fixed seeds at tt, at most 1.6%)
+   * - R5
+     - Silicon population at ff_hot. 300 fixed seeds of the mismatch bench
+       at ff_hot gave branch 0 from 320.5 to 344.5 nA, and with the silicon
+       correction of that corner 16 of them lay above 380 nA (mean plus
+       3 sigma 386 nA), while the corner figure passed. The same coefficient
+       held the tt centre at 245.9 nA, and the lowest of 300 seeds at tt was
+       231.5 nA.
+     - serious
+     - Degeneration made flat in temperature (findings 11 and 12), the tt
+       centre moved to 250 nA, and two population rows judge every sample.
+     - mismatch bench, rows silicon_population (30 fixed seeds at tt,
+       ss_cold and ff_hot, every one inside 160 to 380 nA after the
+       correction) and accuracy_population (30 fixed seeds at tt, every one
+       inside 237.5 to 262.5 nA)
+   * - 11
+     - The resistor ratio cancelled only part of res_xhigh_po's coefficient,
+       because the plan took tc1 as -1.47e-3 per K where the kit's
+       expression gives -2.47e-3 per K at 2000 ohm/sq.
+     - serious
+     - The ratio of the second resistor to Rx is set from the full tc1 of
+       both parts (Rc = 2.68 Rx with res_generic_po), which leaves a bow of
+       about 0.2% over 0 to 70 C from the tc2 terms.
+     - gm bench, rows resistance_flatness (at most 1%) and diode_gm_tempco
+       (stretch), both with the correction on Rx alone; silicon curve of the
+       datasheet from the startup bench's silicon_na
+   * - 12
+     - res_iso_pw spreads +-27% against res_xhigh_po's +-15%, so the ff_hot
+       population would come back near 380 nA.
+     - serious
+     - The second resistor is res_generic_po (48.2 ohm/sq, +15%/-13% at the
+       res corners). The plan's res_generic_pd was dropped because its well
+       junction stalls ngspice (doc/failures note); res_iso_pw has the same
+       junction model.
+     - mismatch bench, row silicon_population at every corner
+   * - 16
+     - CI time. top and testpin took 4109 and 3886 CPU-s of a 1343 s spec
+       check, and the next steps add benches.
+     - minor
+     - top and testpin save only the vectors they read and factor with KLU,
+       and testpin stops where its last window ends. Every simulation
+       integrates with gear.
+     - CI wall time, given in the README
