@@ -66,6 +66,8 @@ datasheet: $(DATASHEET_PYTHON)
 	signoff sim $(CONFIG) startup --corner tt --samples 0 --at temp=0,10,20,27,40,50,60,70 --at vdd=1.62,1.8,1.98 \
 		|| test -s build/signoff/alcbiastree.sim.startup/spec/values.csv
 	cp build/signoff/alcbiastree.sim.startup/spec/values.csv build/datasheet/branch_sweep.csv
+	rm -rf build/datasheet/branch_sweep_runs
+	cp -r build/signoff/alcbiastree.sim.startup/spec/startup build/datasheet/branch_sweep_runs
 	signoff sim $(CONFIG) noise --corner ss_cold,tt,ff_hot
 	rm -rf build/datasheet/noise
 	cp -r build/signoff/alcbiastree.sim.noise/spec/noise build/datasheet/noise

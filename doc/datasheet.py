@@ -167,14 +167,26 @@ def sweep(rows, row, name):
 
 
 # SILICON ESTIMATE
-def resistor_ratio(temp, sheet=2000.0, tnom=25.0):
-    """R(temp)/R(27 C) of res_xhigh_po from the kit's tc1 = -1.47e-3 - 5e-7 Rs and tc2 = 2.7e-6."""
-    tc1, tc2 = -1.47e-3 - 5e-7 * sheet, 2.7e-6
+def silicon_sweep(folder):
+    """silicon_na of every startup run in a swept sim's folder: {(temp, vdd): nA}.
 
-    def resistance(celsius):
-        return 1 + tc1 * (celsius - tnom) + tc2 * (celsius - tnom) ** 2
-
-    return resistance(temp) / resistance(27.0)
+    Each run's deck opens with signoff's line "* run at CORNER, VDD V, TEMP C", and its log holds the
+    startup bench's silicon_na, branch 0 with res_xhigh_po's coefficient put back on Rx alone.
+    """
+    points = {}
+    for deck in sorted(Path(folder).glob("*/run.sp")):
+        first = deck.read_text(errors="replace").splitlines()[:1]
+        match = re.fullmatch(rf"\* run at \w+, ({NUMBER}) V, ({NUMBER}) C", first[0].strip()) if first else None
+        if not match:
+            raise DataError(f"{deck}: no run line")
+        key = (float(match[2]), float(match[1]))
+        if key in points:
+            raise DataError(f"{deck}: a second run at {key[0]} C and {key[1]} V")
+        log = deck.with_name("run.log")
+        points[key] = one_printed(read_printed(log), "silicon_na", log)
+    if not points:
+        raise DataError(f"{folder}: no swept runs")
+    return points
 
 
 # TABLE
@@ -294,12 +306,16 @@ def curves(run, sweeps, out):
     swept = read_values(sweeps / "branch_sweep.csv")
     figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.6))
     by_temp = sweep(swept, "branch_current", "temp")
+    silicon = silicon_sweep(sweeps / "branch_sweep_runs")
     for vdd in sorted({dict(rest)["vdd"] for _, rest, _ in by_temp}, key=float):
         points = [(temp, value) for temp, rest, value in by_temp if dict(rest)["vdd"] == vdd]
         temps, values = zip(*points)
         left.plot(temps, values, marker="o", ms=3, label=f"{float(vdd):.2f} V simulated")
         if math.isclose(float(vdd), 1.8):
-            left.plot(temps, [value / resistor_ratio(temp) for temp, value in points], "k--", label="1.80 V silicon estimate")
+            estimate = [silicon.get((temp, 1.8)) for temp in temps]
+            if None in estimate:
+                raise DataError("the swept runs lack a silicon estimate at 1.8 V")
+            left.plot(temps, estimate, "k--", label="1.80 V silicon estimate")
     left.set(xlabel="temperature (C)", ylabel="branch current (nA)", title="tt, extracted core")
     left.legend(fontsize=6)
     by_vdd = sweep(swept, "branch_current", "vdd")

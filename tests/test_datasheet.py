@@ -148,11 +148,21 @@ class Agreement(unittest.TestCase):
 
 
 class Silicon(unittest.TestCase):
-    def test_resistor_ratio(self):
-        # tc1 = -2.47e-3 and tc2 = 2.7e-6 about 25 C: R(70)/R(27) = 0.894318/0.995071
-        self.assertAlmostEqual(datasheet.resistor_ratio(70.0), 0.898748, places=5)
-        self.assertAlmostEqual(datasheet.resistor_ratio(27.0), 1.0)
-        self.assertGreater(datasheet.resistor_ratio(0.0), 1.0)
+    def test_points_by_temperature_and_supply(self):
+        points = datasheet.silicon_sweep(CASES / "silicon_runs")
+        self.assertEqual(points, {(0.0, 1.8): 228.4, (70.0, 1.8): 286.1, (27.0, 1.62): 249.7})
+
+    def test_run_without_estimate_fails(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.silicon_sweep(CASES / "silicon_runs_no_estimate")
+
+    def test_deck_without_run_line_fails(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.silicon_sweep(CASES / "silicon_runs_garbled")
+
+    def test_empty_folder_fails(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.silicon_sweep(CASES / "absent_runs")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,2 @@
+* run at tt, 1.8 V, 0 C
+.temp 0

@@ -1,0 +1,1 @@
+alcbiastree start-up
