@@ -18,6 +18,8 @@ SOURCES = {
     "gm": "extracted core and receivers",
     "testpin": "extracted core and receivers, schematic mux",
     "top": "extracted core and receivers, schematic mux, window and cells, RTL in d_cosim",
+    "testpin_copy": "extracted core and receivers, schematic mux",
+    "selftest_yield": "extracted core and receivers, schematic mux, window and cells, RTL in d_cosim",
     "top_start_high": "extracted core and receivers, schematic mux, window and cells, RTL in d_cosim",
     "selftest_low": "extracted core and receivers, schematic mux, window and cells, RTL in d_cosim",
     "selftest_high": "extracted core and receivers, schematic mux, window and cells, RTL in d_cosim",
