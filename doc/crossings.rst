@@ -63,71 +63,81 @@ Results
 -------
 
 Every row of the specification and of the project held at every crossing.
-The figures below come from ``make crossings`` at commit d31c96a, with the
-core and the six receivers simulated from their extracted layouts
-(capacitance only) and the mux, window and standard cells from their
-schematics. The row branch_accuracy is printed at every crossing by
-``signoff sim`` but holds at tt only, so it is left out.
+The figures below come from ``make crossings`` at commit 7aadf83, with the
+core (Rx of res_xhigh_po in series with Rc of res_generic_po) and the six
+receivers simulated from their extracted layouts (capacitance only), and the
+mux, window and standard cells from their schematics. Every simulation integrates with gear. The row branch_accuracy is
+printed at every crossing by ``signoff sim`` but holds at tt only, so it is
+left out. The silicon column is the startup bench's silicon_na, branch 0
+with res_xhigh_po's temperature coefficient put back on Rx alone.
 
 .. list-table:: Core and receivers
    :header-rows: 1
 
    * - Crossing
      - Branch (nA)
+     - Branch in silicon (nA)
      - Start-up (us)
      - Line change (%)
      - Test-pin copy error (%)
      - RR on TP (nA)
      - Idle supply (nA)
    * - ff_hot_low
-     - 335.7
-     - 94.6
+     - 344.5
+     - 354.2
+     - 92.6
      - 0.35
-     - 0.14
-     - 338.9
-     - 218.7
+     - 0.15
+     - 347.8
+     - 223.2
    * - ff_cold_high_rc
-     - 192.0
-     - 65.0
-     - 0.73
-     - 0.15
-     - 194.9
-     - 137.9
+     - 211.8
+     - 207.7
+     - 62.2
+     - 0.67
+     - 0.16
+     - 214.8
+     - 147.0
    * - ss_hot_low_rc
-     - 337.5
-     - 100.9
-     - 0.36
-     - 0.11
-     - 340.9
-     - 216.1
-   * - sf_cold
-     - 225.0
-     - 153.3
-     - 0.72
-     - 0.15
-     - 228.0
-     - 148.1
-   * - sf_hot
-     - 279.8
-     - 100.3
-     - 0.38
-     - 0.15
-     - 283.1
-     - 183.4
-   * - fs_cold
-     - 224.8
-     - 140.8
-     - 0.68
-     - 0.10
-     - 227.8
-     - 149.0
-   * - fs_hot
-     - 279.4
-     - 97.4
+     - 302.4
+     - 309.9
+     - 104.4
      - 0.37
      - 0.11
-     - 282.7
-     - 184.2
+     - 305.8
+     - 195.6
+   * - sf_cold
+     - 233.4
+     - 229.4
+     - 143.6
+     - 0.70
+     - 0.15
+     - 236.4
+     - 153.2
+   * - sf_hot
+     - 275.4
+     - 283.4
+     - 100.5
+     - 0.38
+     - 0.16
+     - 278.7
+     - 180.8
+   * - fs_cold
+     - 233.2
+     - 229.2
+     - 137.0
+     - 0.66
+     - 0.11
+     - 236.3
+     - 153.6
+   * - fs_hot
+     - 275.0
+     - 282.9
+     - 96.6
+     - 0.37
+     - 0.11
+     - 278.3
+     - 181.2
 
 .. list-table:: Observation path and self-test
    :header-rows: 1
@@ -141,53 +151,53 @@ schematics. The row branch_accuracy is printed at every crossing by
      - Largest branch dip (%)
    * - ff_hot_low
      - 0.858, 1.144
-     - 0.058
-     - 9.7
+     - 0.057
+     - 9.9
      - 6, 55.5
      - 0.05
-     - 6.4
+     - 6.3
    * - ff_cold_high_rc
      - 0.858, 1.145
-     - 0.008
+     - 0.010
      - 0.5
      - 6, 55.5
      - 0.18
-     - 7.1
+     - 7.2
    * - ss_hot_low_rc
      - 0.858, 1.144
-     - 0.035
-     - 20.5
+     - 0.034
+     - 18.2
      - 6, 55.5
      - 0.02
-     - 6.4
+     - 6.6
    * - sf_cold
-     - 0.858, 1.144
-     - 0.064
-     - 19.1
+     - 0.858, 1.143
+     - 0.061
+     - 20.4
      - 6, 55.5
      - 0.03
-     - 6.9
+     - 7.1
    * - sf_hot
-     - 0.858, 1.144
+     - 0.858, 1.143
      - 0.078
-     - 10.0
+     - 9.8
      - 6, 55.5
      - 0.04
      - 6.7
    * - fs_cold
      - 0.858, 1.145
-     - 0.061
-     - 34.1
+     - 0.064
+     - 35.6
      - 6, 55.5
      - 0.01
-     - 7.1
+     - 7.0
    * - fs_hot
      - 0.858, 1.145
      - 0.024
-     - 9.1
+     - 8.9
      - 6, 55.5
      - 0.05
-     - 6.5
+     - 6.7
 
 The limits these figures are held to are the rows of
 ``signoff/alcbiastree.toml``: branch 160 to 380 nA, start-up within 500 us,
@@ -202,7 +212,10 @@ Failures
 --------
 
 No block stopped working and no row was missed at a crossing, so no row was
-added to the configuration for a crossing. An earlier pass at commits fe0ccc8
+added to the configuration for a crossing. The pass at commit d31c96a, on the
+first drawn core with its res_xhigh_po degeneration and the trapezoidal rule,
+also met every row (worst branch 192.0 and 337.5 nA, start-up 153.3 us at
+sf_cold). An earlier pass at commits fe0ccc8
 and f75bcac, with every block still simulated from its schematic and the
 first receiver, also met every row (worst branch 191.96 and 337.52 nA,
 start-up 131.3 us at sf_cold, test-pin copy 0.19%).
