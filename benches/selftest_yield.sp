@@ -15,9 +15,14 @@ RMSEL2 msel msel2 1k
 
 * Only the pass bits are read, at the end, so the step limit is 1 us.
 .control
-save v(vdd) v(pass0) v(pass1) v(pass2) v(pass3) v(pass4) v(pass5)
+save v(vdd) v(pass0) v(pass1) v(pass2) v(pass3) v(pass4) v(pass5) i(VB0)
 tran 1u 0.9m uic
 set pass_time = 0.89m
+
+* Branch 0 before the run, so that each sample's own draw shows
+meas tran before0 avg i(VB0) from=180u to=220u
+let branch_na = before0*1e9
+print branch_na
 .endc
 .include benches/measure/pass_bits.spice
 .end
