@@ -265,7 +265,7 @@ def estimates(run, sweeps, label):
         names = ["noise_rms_pa", "mos_rms_pa", "res_share_pct", "density_1hz_pa", "density_1khz_pa", "density_100khz_pa"]
         body.append([corner, *[f"{one_printed(printed, name, path):.3g}" for name in names]])
     lines += ["", f"Branch current noise, a .noise estimate from the noise bench on the extracted core and receivers, run by make datasheet after {label}.", ""]
-    lines += list_table(["Corner", "1 Hz to 100 kHz (pA rms)", "Transistors only (pA rms)", "Resistor share (%)",
+    lines += list_table(["Corner", "1 Hz to 100 kHz (pA rms)", "Transistors and Rc (pA rms)", "Rx share (%)",
                          "1 Hz (pA/rtHz)", "1 kHz (pA/rtHz)", "100 kHz (pA/rtHz)"], body)
 
     # Idle logic power

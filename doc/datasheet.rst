@@ -7,8 +7,11 @@ Design
 alcbiastree is a bias tree for sky130A that delivers six 250 nA currents to
 the integrator OTAs of a metering chip's delta-sigma modulators. We
 distribute currents, not gate voltages. A weak-inversion beta-multiplier
-reference (nfet_01v8, K = 8, res_xhigh_po) sets a PTAT current, and a
-cascoded pfet fan-out sources one current per branch over a 1.5 mm line. At
+reference (nfet_01v8, K = 8) sets a PTAT current, and a
+cascoded pfet fan-out sources one current per branch over a 1.5 mm line. The
+reference's degeneration is res_xhigh_po (Rx) in series with res_generic_po
+(Rc = 2.68 Rx), whose temperature coefficients cancel, so the resistance is
+flat within about 0.2% over 0 to 70 C and the branch current is PTAT. At
 each OTA a receiver sinks the branch into a self-cascoded local nfet diode,
 which the OTA's tail pair mirrors, and an equal replica beside it returns a
 copy of the current that actually arrived. A ground shift between core and
@@ -99,9 +102,10 @@ Each row below is judged by signoff at every corner, except the branch
 accuracy and the supply current, which the specification holds at tt
 alone, and the logic bench and flow rows, which run once with no analog
 corner. Least and greatest are taken over the corners, and typical is the
-tt run. Mismatch rows use 30 fixed-seed samples at tt. A row marked stretch
-is printed but gates nothing. Every row is met except the stretch row for
-the local diode gm. The status column is signoff's own word, which reads
+tt run. Mismatch rows use 30 fixed-seed samples at tt, and the silicon
+population row uses 30 at each of the three corners. A row marked stretch
+is printed but gates nothing. Every row is met, the stretch row for the
+local diode gm included. Every simulation integrates with gear. The status column is signoff's own word, which reads
 "on the schematic" for every simulated row, because the configuration is
 of kind models. The source column says what was simulated.
 
@@ -109,17 +113,19 @@ of kind models. The source column says what was simulated.
 
 We note the following about the figures.
 
-- The local diode gm over 0 C to 70 C is a stretch goal and is missed.
-  Its figure puts back the poly resistor's negative temperature
-  coefficient, which raises the branch current faster than absolute
-  temperature, so gm no longer stays flat. At constant resistance the gm
-  bench of the same CI run gives a change of 0.13% (simulated_change_pct,
-  extracted core and receivers).
-- ngspice drops the temperature coefficient of res_xhigh_po, so every
-  simulated branch current is at constant resistance. The silicon estimate
-  divides it by R(T)/R(27 C) from the kit's tc1 and tc2, which the model
-  bench does for the rows silicon_min and silicon_max, and the branch
-  curve below shows as a dashed line.
+- ngspice drops the temperature coefficient of res_xhigh_po but keeps
+  res_generic_po's, so the simulated branch current falls short of PTAT
+  and the simulated resistance rises with temperature. The silicon estimate
+  puts the kit's tc1 and tc2 back on Rx alone, with Rx and Rc read from the
+  voltages across them in the same run:
+  I_si = I_sim (Rx + Rc) / (Rx (1 + a) + Rc), a = tc1 (T - 25) + tc2 (T - 25)^2.
+  The startup bench prints it for the branch curve below (dashed line), the
+  mismatch bench for the row silicon_population, the model bench for the
+  rows silicon_min and silicon_max, and the gm bench for the rows
+  resistance_flatness and diode_gm_tempco.
+- The local diode gm over 0 C to 70 C (a stretch goal) is met, because the
+  silicon resistance is flat and gm = I / (n UT) then stays nearly
+  constant.
 - The supply current row is the analog circuit's own current. The
   sequencer's idle leakage and clock power come from the routed logic with
   the kit's Liberty (typical corner), not from a transistor simulation.
@@ -172,8 +178,9 @@ core's ground. The plain mirror is part of the bench only, for comparison.
 The noise bench runs .noise on the extracted core with the receivers and
 gives the noise of branch 0 at its receiver. The kit's res_xhigh_po is a
 behavioural resistor that .noise treats as noiseless, so the bench injects
-its thermal noise, 4kT/R of the chain resistance that it measures, as a
-current source across the resistor. The noise figures are therefore an
+its thermal noise, 4kT/R of Rx as it measures it, as a current source across
+Rx. Rc (res_generic_po) is a plain resistor and makes its own noise, which
+the transistor figure includes. The noise figures are therefore an
 estimate from .noise and have not been measured.
 
 .. include:: datasheet_estimates.rst
