@@ -5,6 +5,10 @@ VSUP vsup 0 {vdd} ac 1
 RSUP vsup vdd 2
 .include benches/common/core_fixture.spice
 
+* Start the operating point from the running state, not the zero-current one. From the zero
+* start, Newton drives res_xhigh_po's expression out of range at ss_cold.
+.nodeset v(xcore.su)=0.6 v(xcore.pb)=0.75
+
 * PROBES
 * Branch 0's ammeter current as a voltage, 1 V per A, and the simulation temperature as a voltage.
 * Both sit on their own nodes and carry no current of the IP.

@@ -6,8 +6,11 @@ delta-sigma modulators, and makes each delivered current observable on one
 analog test pin and checkable by an on-chip self-test.
 
 We distribute currents, not gate voltages. A weak-inversion beta-multiplier
-reference (nfet_01v8, K = 8, res_xhigh_po) sets a PTAT current, and a cascoded
-pfet fan-out sources one current per branch. Each branch is sunk at its
+reference (nfet_01v8, K = 8) sets a PTAT current, and a cascoded pfet fan-out
+sources one current per branch. The reference's degeneration is res_xhigh_po
+(Rx) in series with res_generic_po (Rc = 2.68 Rx), whose temperature
+coefficients cancel, so the resistance is flat within about 0.2% over 0 to
+70 C. Each branch is sunk at its
 consumer by a receiver: a self-cascoded local nfet diode with an equal
 observation replica beside it. The replica copies the current that actually
 arrived, so an open, leaky or lifted branch shows up where a supply-current
@@ -108,7 +111,7 @@ with zero DRC errors in both decks and an LVS match in the same CI run.
 
 | Cell | Area | Matching |
 |---|---|---|
-| alc_core | 26596 um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch and of RR; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; resistor segments side by side with a dummy at each end |
+| alc_core | 18934 um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch and of RR; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; Rx (two res_xhigh_po segments) and Rc (80 res_generic_po segments) each in its own array with a dummy segment at each end |
 | alc_receiver | 1890.7 um2 | diode and replica stacks in two rows of ten fingers, A and B swapped between the rows, a dummy at each end of each row |
 
 The pictures `doc/alc_core_layout.png` and `doc/alc_receiver_layout.png` are
