@@ -29,7 +29,10 @@ and only the start and code synchronisers are clocked.
 
 The core (reference, start-up, fan-out, replica mirrors) and the receiver
 are drawn in Magic and simulated from their extracted netlists. The mux,
-the window and the standard cells are simulated from their schematics.
+the window and the standard cells are simulated from their schematics. The
+drawn core covers 18934 um2 and the receiver 1890.7 um2 (signoff's
+alc_core.area_um2 and alc_receiver.area_um2 in the CI run of commit
+6707765).
 
 .. image:: alc_core_layout.png
    :width: 45%

@@ -40,66 +40,70 @@ Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
 R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The core and the six
 receivers are simulated from their extracted layouts (capacitance only), and
 the mux, the window, the standard cells and the 1.5 mm lines from their
-schematics and estimated wire loads. Signoff's own table labels every
-simulated row "on the schematic", since the configuration is of kind models;
-its footnotes name the cells that were simulated from SPICE. Mismatch rows
-use 30 fixed-seed samples at tt. The model, logic and flow rows come from
-the project's own commands, which run at no analog corner, so signoff lists
-them under tt. The figures come from `bash .ci/run` in a fresh clone of
-commit b97587b beside a read-only copy of the shared folder, with CI=true
-and no HOME. It took 1205 s on 8 cores and ended in SIGNOFF PASS for every
+schematics and estimated wire loads. Every simulation integrates with gear
+(the configurations' [spice] options), because the trapezoidal rule rang on
+the branch currents at ss_cold. Signoff's own table labels every simulated
+row "on the schematic", since the configuration is of kind models; its
+footnotes name the cells that were simulated from SPICE. Mismatch rows use
+30 fixed-seed samples at tt, and the silicon population row 30 at each
+corner. The model, logic and flow rows come from the project's own
+commands, which run at no analog corner, so signoff lists them under tt.
+The figures come from `bash .ci/run` in a fresh clone of commit 6707765
+beside a read-only copy of the shared folder, with CI=true and no HOME. It
+took 980 s (16 min 20 s) on 8 cores and ended in SIGNOFF PASS for every
 configuration, with the open list empty. The datasheet's tables and curves
-come from the same run. Two later commits restructure the model bench's
-deck writer and the logic testbenches without changing the decks or the
-checks, and `bash .ci/run` in the same way on commit fed7c5a passed again
-in 1153 s with the same table. The commits after that change only
-documents.
+come from the same run. The commits after it change the noise bench's
+operating point and the documents.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Each delivered branch current, into its local diode | at least 160, at most 380 | 191.92 | nA | ss_cold | 191.92 | 336.87 | met |
-| Each branch current at typical and 27 C, untrimmed | at least 237.5, at most 262.5 | 245.85 | nA | tt | 245.85 | 245.85 | met |
-| Supply current less the delivered outputs, self-test idle | at most 500 | 163.57 | nA | tt | 163.57 | 163.57 | met |
-| Branch-to-branch mismatch, sigma of the pair difference over mean | at most 3 | 0.74888 | % | tt, sigma of 30 samples | 0.74888 | 0.74888 | met |
-| Change of each branch across 1.62 to 1.98 V | at most 5 | 0.94208 | % | ss_cold | 0.35346 | 0.94208 | met |
-| Time after a 10 us supply ramp until every branch stays within 10% of its final value | at most 500 | 179.86 | us | ss_cold | 52.91 | 179.86 | met |
-| Test-pin copy against the branch it mirrors, pin at 0.9 V | at most 3 | 0.14899 | % | ff_hot | 0.10692 | 0.14899 | met |
+| Each delivered branch current, into its local diode | at least 160, at most 380 | 185.09 | nA | ss_cold | 185.09 | 345.73 | met |
+| Each branch current at typical and 27 C, untrimmed | at least 237.5, at most 262.5 | 250.1 | nA | tt | 250.1 | 250.1 | met |
+| Supply current less the delivered outputs, self-test idle | at most 500 | 166.37 | nA | tt | 166.37 | 166.37 | met |
+| Branch-to-branch mismatch, sigma of the pair difference over mean | at most 3 | 0.81021 | % | tt, sigma of 30 samples | 0.81021 | 0.81021 | met |
+| Change of each branch across 1.62 to 1.98 V | at most 5 | 1.0186 | % | ss_cold | 0.35139 | 1.0186 | met |
+| Time after a 10 us supply ramp until every branch stays within 10% of its final value | at most 500 | 168.7 | us | ss_cold | 50.754 | 168.7 | met |
+| Test-pin copy against the branch it mirrors, pin at 0.9 V | at most 3 | 0.14801 | % | ff_hot | 0.10735 | 0.14801 | met |
 | Whole circuit with the sequencer: pass bits set after power-up and self-test, typical corner | at least 6 | 6 |  | tt | 6 | 6 | met |
 | Whole circuit with the sequencer: pass bits set after power-up and self-test | at least 6 | 6 |  | tt | 6 | 6 | met |
-| Clock cycles from start until all six pass bits are set, fault-free | at most 64 | 55.501 | cycles | tt | 55.5 | 55.501 | met |
+| Clock cycles from start until all six pass bits are set, fault-free | at most 64 | 55.501 | cycles | ss_cold | 55.5 | 55.501 | met |
 | Self-test fails the one branch held low, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met |
-| Level at which the faulty branch is held, against its fault-free value | at most 70 | 68.913 | % | ff_hot | 67.691 | 68.913 | met |
+| Level at which the faulty branch is held, against its fault-free value | at most 70 | 68.917 | % | ff_hot | 67.686 | 68.917 | met |
 | Self-test fails the one branch held high, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met |
-| Level at which the faulty branch is held, against its fault-free value | at least 130 | 130.83 | % | ff_hot | 130.83 | 132.97 | met |
-| Local diode gm across 0 to 70 C against its 27 C value | at most 10 | 11.12 | % | tt | 11.12 | 11.12 | missed (stretch) |
-| Real-number model against the transistors, branch current | at most 3 | 0.069642 | % | ss_cold | 0.0058173 | 0.069642 | met |
+| Level at which the faulty branch is held, against its fault-free value | at least 130 | 130.81 | % | ff_hot | 130.81 | 133.01 | met |
+| Local diode gm across 0 to 70 C against its 27 C value | at most 10 | 0.33174 | % | tt | 0.33174 | 0.33174 | met (stretch) |
+| Real-number model against the transistors, branch current | at most 3 | 0.082056 | % | ss_cold | 0.0058213 | 0.082056 | met |
 | Self-checking bench and reset test of the sequencer: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 1.1685 | ns | tt | 1.1685 | 1.1685 | met |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.1343 | ns | tt | 0.1343 | 0.1343 | met |
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Power-up with the start pin already high: pass bits set at the end | at most 0 | 0 |  | tt | 0 | 0 | met |
-| OTA tail copying IN0 with the receiver's own pair, against branch 0 | at most 3 | 0.19851 | % | ff_hot | 0.024021 | 0.19851 | met |
-| Change of a delivered branch when its consumer's ground moves by +-50 mV against the core's | at most 0.1 | 0.0099009 | % | ss_cold | 8.135e-05 | 0.0099009 | met |
-| Chip-to-chip spread of one untrimmed branch, sigma over mean (1.6%) | at most 0.016 | 0.01226 |  | tt, sigma/mean of 30 samples | 0.01226 | 0.01226 | met |
+| OTA tail copying IN0 with the receiver's own pair, against branch 0 | at most 3 | 0.19877 | % | ff_hot | 0.021882 | 0.19877 | met |
+| Change of a delivered branch when its consumer's ground moves by +-50 mV against the core's | at most 0.1 | 0.013077 | % | ss_cold | 0 | 0.013077 | met |
+| Chip-to-chip spread of one untrimmed branch, sigma over mean (1.6%) | at most 0.016 | 0.010182 |  | tt, sigma/mean of 30 samples | 0.010182 | 0.010182 | met |
 | Low trip point of the window, observed current over RR (6/7, +-3%) | at least 0.8314, at most 0.8829 | 0.85844 |  | ff_hot | 0.85811 | 0.85844 | met |
 | High trip point of the window, observed current over RR (8/7, +-3%) | at least 1.1086, at most 1.1771 | 1.1448 |  | tt | 1.1443 | 1.1448 | met |
 | Sigma of the low trip point under mismatch | at most 0.0086 | 0.0076462 |  | tt, sigma of 30 samples | 0.0076462 | 0.0076462 | met |
 | Sigma of the high trip point under mismatch | at most 0.0114 | 0.0099722 |  | tt, sigma of 30 samples | 0.0099722 | 0.0099722 | met |
-| Test-pin copy of branch 0 under mismatch, mean +- 3 sigma | at least -3, at most 3 | -1.5515 | % | tt, 3sigma of 30 samples | -1.5515 | 1.3014 | met |
+| Test-pin copy of branch 0 under mismatch, mean +- 3 sigma | at least -3, at most 3 | 1.756 | % | tt, 3sigma of 30 samples | -1.5585 | 1.756 | met |
 | Fault-free self-test under mismatch: pass bits set, mean over samples | at least 6 | 6 |  | tt, mean of 30 samples | 6 | 6 | met |
-| Leakage of the open mux switches into the bus, branch 0 or RR to TP and branch 0 to CMP (1% of a 250 nA branch) | at most 2.5 | 0.28497 | nA | ss_cold | 0.0024 | 0.28497 | met |
-| Drop from RR to TP, RR sourced into the tester at 0.9 V. The fan-out's RR source loses under 0.1% of its current up to 1.375 V on RR at ss_cold, the lowest supply, so the mux may drop 0.45 V | at most 0.45 | 0.051989 | V | ss_cold | 0.0009649 | 0.051989 | met |
+| Leakage of the open mux switches into the bus, branch 0 or RR to TP and branch 0 to CMP (1% of a 250 nA branch) | at most 2.5 | 0.25319 | nA | ss_cold | 0.0024 | 0.25319 | met |
+| Drop from RR to TP, RR sourced into the tester at 0.9 V. The fan-out's RR source loses under 0.1% of its current up to 1.375 V on RR at ss_cold, the lowest supply, so the mux may drop 0.45 V | at most 0.45 | 0.047979 | V | ss_cold | 0.0009905 | 0.047979 | met |
 | Time with TPEN and CMPEN both high, sequencer in d_cosim | at most 0 | 0 | ns | tt | 0 | 0 | met |
-| Lowest branch current with the resistor's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 | at least 160 | 179.81 | nA | ss_cold | 179.81 | 372.55 | met |
-| Highest branch current with the resistor's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 | at most 380 | 373.85 | nA | ff_hot | 180.93 | 373.85 | met |
+| Lowest branch current with the resistor's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 | at least 160 | 181.87 | nA | ss_cold | 181.87 | 354.18 | met |
+| Highest branch current with the resistor's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 | at most 380 | 355.41 | nA | ff_hot | 183.01 | 355.41 | met |
+| Branch 0 under mismatch with res_xhigh_po's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 for Rx alone | at least 160, at most 380 | 176.53 | nA | ss_cold sample 22 | 176.53 | 359.73 | met |
+| Branch 0 under mismatch at typical and 27 C, untrimmed | at least 237.5, at most 262.5 | 243.45 | nA | tt sample 22 | 243.45 | 253.48 | met |
+| Silicon resistance of the reference's Rx and Rc in series across 0 to 70 C against its 27 C value | at most 1 | 0.1613 | % | tt | 0.1613 | 0.1613 | met |
 
-The gm row is a stretch row and is missed. Its figure applies the kit's
-resistor temperature coefficient by hand, since ngspice drops it. The plain
-simulated change is 0.13%. Every row
-of the specification is built, and the open list, `signoff/pending`, holds
-nothing of the specification. The [datasheet](doc/datasheet.rst) gives
-every figure with its least, typical and greatest value, its source and its
-curves, with the noise, ground-shift and idle logic power estimates, and the
+The silicon rows put back res_xhigh_po's temperature coefficient, which
+ngspice drops, on Rx alone, with Rx and Rc read from the voltages across
+them in the same run. With the resistance flat, the stretch gm row reads
+0.33% (the plain simulated change is 2.5%). Every row of the specification
+is built, and the open list, `signoff/pending`, holds nothing of the
+specification. The [datasheet](doc/datasheet.rst) gives every figure with
+its least, typical and greatest value, its source and its curves, with the
+noise, ground-shift and idle logic power estimates, and the
 [supply-ripple record](doc/ripple.rst) of the model.
 
 ## Layout
@@ -114,8 +118,10 @@ with zero DRC errors in both decks and an LVS match in the same CI run.
 | alc_core | 18934 um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch and of RR; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; Rx (two res_xhigh_po segments) and Rc (80 res_generic_po segments) each in its own array with a dummy segment at each end |
 | alc_receiver | 1890.7 um2 | diode and replica stacks in two rows of ten fingers, A and B swapped between the rows, a dummy at each end of each row |
 
-The pictures `doc/alc_core_layout.png` and `doc/alc_receiver_layout.png` are
-made by `make pictures`.
+The areas are signoff's alc_core.area_um2 and alc_receiver.area_um2 in the
+CI run of commit 6707765. The core was redrawn around the new resistor pair
+and shrank from 26596 um2. The pictures `doc/alc_core_layout.png` and
+`doc/alc_receiver_layout.png` are made by `make pictures`.
 
 ## Use
 
