@@ -189,7 +189,12 @@ includes.
      - CI time. top and testpin took 4109 and 3886 CPU-s of a 1343 s spec
        check, and the next steps add benches.
      - minor
-     - top and testpin save only the vectors they read and factor with KLU,
-       and testpin stops where its last window ends. Every simulation
-       integrates with gear.
-     - CI wall time, given in the README
+     - The 30 mismatch samples of selftest_yield and testpin_copy_spread
+       run on short benches of their own (selftest_yield to 0.9 ms with a
+       1 us step limit, testpin_copy to 420 us with its window after TP has
+       settled), so top and testpin run only at the three corners. Both
+       save only the vectors they read and factor with KLU. In the CI run
+       of 6707765 the four benches' runs took 4435 s together (run files'
+       times), against 7995 CPU-s of top and testpin before. Every
+       simulation integrates with gear.
+     - CI wall time, given in the README (980 s for the CI run of 6707765)
