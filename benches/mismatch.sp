@@ -19,21 +19,14 @@ RTEMP tempnode 0 1G
 * The branches still creep by a few % after 200 us from power-up at ss_cold and take milliseconds
 * to settle, so the figures come from the operating point.
 op
-let node_max_v = max(max(v(xcore.pb), v(xcore.pc)), max(v(xcore.su), v(xcore.xref.nr)))
-let node_min_v = min(min(v(xcore.pb), v(xcore.pc)), min(v(xcore.su), v(xcore.xref.nc0)))
-print node_max_v node_min_v
-if node_max_v > v(vdd) + 0.1 | node_min_v < -0.1 | v(vdd) < supply_v - 0.1
-  echo Error: false operating point
-  quit 1
-end
-let first = i(VB0)
-let last = i(VB5)
-if first < 25n | last < 25n
-  echo Error: the operating point is the zero-current state
-  quit 1
-end
+.endc
+.include benches/measure/operating_point.spice
+
+.control
 
 * FIGURES
+let first = i(VB0)
+let last = i(VB5)
 let pair_pct = 200*(first - last)/(first + last)
 print pair_pct
 let branch_na = first*1e9

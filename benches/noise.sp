@@ -3,6 +3,7 @@ alcbiastree noise: branch current noise density into its local diode, from .nois
 
 VSUP vsup 0 {vdd} ac 1
 RSUP vsup vdd 2
+.csparam supply_v = {vdd}
 .include benches/common/core_fixture.spice
 
 * Start the operating point from the running state, not the zero-current one. From the zero
@@ -34,15 +35,10 @@ op
 let branch_na = i(VB0)*1e9
 let kelvin = v(tempnode) + 273.15
 print branch_na kelvin
+.endc
+.include benches/measure/operating_point.spice
 
-* A false operating point of the poly resistors can put internal nodes hundreds of volts out.
-let node_max_v = max(max(v(xcore.pb), v(xcore.pc)), max(v(xcore.su), v(xcore.xref_nr)))
-let node_min_v = min(min(v(xcore.pb), v(xcore.pc)), min(v(xcore.su), v(xcore.xref_nr)))
-print node_max_v node_min_v
-if node_max_v > v(vdd) + 0.1 | node_min_v < -0.1
-  echo false operating point
-  quit 1
-end
+.control
 let across_rx = v(xcore.xref_nr) - v(xcore.xref_nc0)
 set vchain = "$&across_rx"
 set kelvin = "$&kelvin"

@@ -46,8 +46,6 @@ let error_pct = 100*abs(abs(pin4)/branch4 - 1)
 print error_pct
 let error_pct = 100*abs(abs(pin5)/branch5 - 1)
 print error_pct
-let copy_pct = 100*(abs(pin0)/branch0 - 1)
-print copy_pct
 meas tran pin6 avg i(VTP) from=960u to=1000u
 let rr_na = 1e9*abs(pin6)
 print rr_na
