@@ -54,7 +54,9 @@ took 980 s (16 min 20 s) on 8 cores and ended in SIGNOFF PASS for every
 configuration, with the open list empty. The datasheet's tables and curves
 come from the same run. The commits after it change the noise bench's
 operating point and the documents, and `bash .ci/run` in the same way on
-commit 7843067 passed again in 1108 s with the same table.
+commit 7843067 passed again in 1108 s with the same table, and on commit
+e54a654 (one operating-point check shared by the mismatch and noise
+benches) in 973 s, again with the same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
