@@ -4,6 +4,7 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+ABSTRACTS := $(patsubst layout/%.tcl,build/layout/%.lef,$(wildcard layout/*.tcl))
 PICTURES := $(patsubst layout/%.tcl,doc/%_layout.png,$(wildcard layout/*.tcl))
 
 .PHONY: all top layout pictures check test clean crossings datasheet ripple
@@ -18,13 +19,19 @@ $(VVP): rtl/alc_selftest.sv
 # Each script writes build/layout/CELL.gds for its own name. Magic exits
 # without an error code when a script fails, so the old file is removed first
 # and its absence fails the rule.
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(ABSTRACTS)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# LEF abstract of each layout, read back from its GDS
+build/layout/%.lef: build/layout/%.gds flow/lef.tcl
+	rm -f $@
+	LEF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) flow/lef.tcl </dev/null >build/layout/$*.lef.log 2>&1
+	test -s $@ || { tail -20 build/layout/$*.lef.log; exit 1; }
 
 # Layout pictures for the docs, not part of the test
 pictures: $(PICTURES)
