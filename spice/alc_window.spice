@@ -10,19 +10,21 @@ XUPPER D G MIDDLE S sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 .subckt alc_window VDD VSS EN CMP RR ABOVE_LO ABOVE_HI
 
 * OBSERVED CURRENT MIRROR
-* Three fingers of 4/20 a device give a copy sigma near 0.65%. Larger devices slow CMP, which only the
-* observed current charges. At L = 20 the copy moves under 0.1% between the diode's VSG and the trip
-* level, so the pfets need no cascode. One switch feeds all three sources, so its drop is common.
+* Three fingers of 8/20 a device give a copy sigma near 0.45%. Fingers of 4/20 gave 0.65%, which put
+* both trip spreads over their bars at ss_cold. Larger devices slow CMP, which only the observed current
+* charges (up to 12.5 us to trip at ss_cold, against 60 us in a self-test slot). At L = 20 the copy moves
+* under 0.1% between the diode's VSG and the trip level, so the pfets need no cascode. One switch feeds
+* all three sources, so its drop is common.
 XSOURCE SOURCE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDIODE1 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDIODE2 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDIODE3 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCOPYLO1 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCOPYLO2 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCOPYLO3 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCOPYHI1 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCOPYHI2 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCOPYHI3 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDIODE1 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDIODE2 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDIODE3 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCOPYLO1 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCOPYLO2 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCOPYLO3 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCOPYHI1 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCOPYHI2 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCOPYHI3 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * REFERENCE REPLICA SWITCH
 XRRN RR EN MIRROR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
