@@ -6,11 +6,11 @@ specification and the plan. They worked cases by hand against the kit's model
 cards and Liberty files and simulated nothing. A second reading of the plan
 later added three cases (R1 to R3 below), and the first chip-to-chip mismatch
 run a fourth (R4). Population runs of the first drawn design added a fifth
-(R5), and the review of the temperature-flat reference added findings 11,
-12 and 16. Every finding is listed with the failing case, its
-severity, what we did about it, and the bench or run that covers it. Rows
-named here are rows of ``signoff/alcbiastree.toml`` or of the locked limits it
-includes.
+(R5), the review of the temperature-flat reference added findings 11,
+12 and 16, and sampling the window's spread at every corner a sixth (R6).
+Every finding is listed with the failing case, its severity, what we did
+about it, and the bench or run that covers it. Rows named here are rows of
+``signoff/alcbiastree.toml`` or of the locked limits it includes.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,17 @@ includes.
        ss_cold and ff_hot, every one inside 160 to 380 nA after the
        correction) and accuracy_population (30 fixed seeds at tt, every one
        inside 237.5 to 262.5 nA)
+   * - R6
+     - Window spread at ss_cold. The spread rows were judged at tt only. 30
+       fixed seeds on the schematic at ss_cold gave a sigma of 0.0088 for the
+       low trip ratio and 0.0116 for the high one, over the bars of 0.0086
+       and 0.0114, because the mirrors run deepest in weak inversion there.
+     - serious
+     - The pfet diode and copies of the observed current widened from 4/20
+       to 8/20 fingers, three each (doc/failures note), and both spread rows
+       sampled at every corner.
+     - window bench, rows window_low_spread and window_high_spread (30 fixed
+       seeds at tt, ss_cold and ff_hot)
    * - 11
      - The resistor ratio cancelled only part of res_xhigh_po's coefficient,
        because the plan took tc1 as -1.47e-3 per K where the kit's
