@@ -1,5 +1,8 @@
 alc_mux observation mux: switch drops, RR into the test pin and open-switch leakage
+.include spice/alc_core.spice
 .include spice/alc_line.spice
+.include spice/alc_receiver.spice
+.include spice/alc_window.spice
 .param vdd=1.8 vtp=0.9
 
 * SUPPLY, 10 US RAMP

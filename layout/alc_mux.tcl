@@ -142,6 +142,7 @@ set pbottom [expr {$ntop + 0.7}]
 set ptop [expr {$pbottom + [g pwide r1] - [g pwide r0] + 0.17}]
 set yvdd0 [expr {$ptop - 0.17}]
 set yvdd1 [expr {$yvdd0 + 1.2}]
+set ytop [expr {$yvdd1 + 0.6}]
 set ymid [expr {($ntop + $pbottom) / 2.0}]
 
 # Device origin that puts a ring's outer top (nfet) or bottom (pfet) edge on y
@@ -279,13 +280,15 @@ foreach column $columns {
     via via1 $xobs $ybus
 
     # Line and select out to the top edge
+    # The pins stand clear above the VDD strap. A label box that holds other
+    # labels leaves Magic unable to mark VDD as the power port in the LEF.
     set xline [expr {$xt - [g $pname sd]}]
     set yline [expr {$yp + [g $pname d1] - 0.13}]
     via via1 $xline $yline
-    vwire m2 $xline $yline $yvdd1
-    port $line m2 [expr {$xline - 0.15}] [expr {$yvdd1 - 0.5}] [expr {$xline + 0.15}] $yvdd1
-    vwire m3 $xi $ysel $yvdd1 0.4
-    port $select m3 [expr {$xi - 0.2}] [expr {$yvdd1 - 0.5}] [expr {$xi + 0.2}] $yvdd1
+    vwire m2 $xline $yline $ytop
+    port $line m2 [expr {$xline - 0.15}] [expr {$ytop - 0.5}] [expr {$xline + 0.15}] $ytop
+    vwire m3 $xi $ysel $ytop 0.4
+    port $select m3 [expr {$xi - 0.2}] [expr {$ytop - 0.5}] [expr {$xi + 0.2}] $ytop
 }
 
 # WELL

@@ -120,11 +120,18 @@ with zero DRC errors in both decks and an LVS match in the same CI run.
 |---|---|---|
 | alc_core | 18934 um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch and of RR; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; Rx (two res_xhigh_po segments) and Rc (80 res_generic_po segments) each in its own array with a dummy segment at each end |
 | alc_receiver | 1890.7 um2 | diode and replica stacks in two rows of ten fingers, A and B swapped between the rows, a dummy at each end of each row |
+| alc_mux | 828.4 um2 | nine slices in one row, each an inverter column beside its transmission gate, nfets below and pfets above; the OBS bus on metal2 along the foot of the gate nfets, under a VSS track that keeps the select wiring off it |
 
 The areas are signoff's alc_core.area_um2 and alc_receiver.area_um2 in the
 CI run of commit 6707765. The core was redrawn around the new resistor pair
 and shrank from 26596 um2. The pictures `doc/alc_core_layout.png` and
 `doc/alc_receiver_layout.png` are made by `make pictures`.
+
+The mux is drawn in the same way. It has not been through CI yet: its area
+is alc_mux.area_um2 from a local `signoff run signoff/alc_mux.toml -j 2`,
+which passed with zero DRC errors in both decks, an LVS match of 36 devices
+and 20 ports, the LEF check and mux_leakage at every corner on the
+extracted netlist. The datasheet's figures still come from the schematic mux.
 
 ## Use
 
