@@ -4,7 +4,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 1600
+# Pixels along the cell's longer side
+LONG_SIDE = 1600
 
 cell = sys.argv[1]
 layout_file = f"build/layout/{cell}.gds"
@@ -21,8 +22,13 @@ for layer in view.each_layer():
         layer.visible = False
 view.zoom_fit()
 
-# Image height follows the cell's aspect ratio, with a margin for the frame
+# The shorter side follows the cell's aspect ratio, with a margin for the frame
 box = view.active_cellview().cell.dbbox()
-height = max(200, int(WIDTH * box.height() / box.width()) + 40)
-view.save_image(picture, WIDTH, height)
+if box.width() >= box.height():
+    width = LONG_SIDE
+    height = max(200, int(LONG_SIDE * box.height() / box.width()) + 40)
+else:
+    height = LONG_SIDE
+    width = max(200, int(LONG_SIDE * box.width() / box.height()) + 40)
+view.save_image(picture, width, height)
 print(f"wrote {picture}, {os.path.getsize(picture)} bytes")
