@@ -27,17 +27,22 @@ pulse and sets one pass bit for each branch that lies inside the window.
 While no run is active its clock is gated by a sky130_fd_sc_hd__dlclkp cell
 and only the start and code synchronisers are clocked.
 
-The core (reference, start-up, fan-out, replica mirrors) and the receiver
-are drawn in Magic and simulated from their extracted netlists. The mux,
-the window and the standard cells are simulated from their schematics. The
-drawn core covers 18934 um2 and the receiver 1890.7 um2 (signoff's
-alc_core.area_um2 and alc_receiver.area_um2 in the CI run of commit
-6707765).
+Every analog block is drawn in Magic: the core (reference, start-up,
+fan-out, replica mirrors), the receiver, the mux and the window. Every
+bench simulates the four from their extracted netlists (capacitance only),
+and the standard cells from their schematics. The drawn core covers
+CORE_AREA um2, the receiver RX_AREA um2, the mux MUX_AREA um2 and the window
+WIN_AREA um2 (signoff's area_um2 of each cell in the CI run of commit
+CI_COMMIT).
 
 .. image:: alc_core_layout.png
    :width: 45%
 .. image:: alc_receiver_layout.png
    :width: 45%
+.. image:: alc_mux_layout.png
+   :width: 60%
+.. image:: alc_window_layout.png
+   :width: 30%
 
 Pins
 ----
@@ -105,8 +110,9 @@ Each row below is judged by signoff at every corner, except the branch
 accuracy and the supply current, which the specification holds at tt
 alone, and the logic bench and flow rows, which run once with no analog
 corner. Least and greatest are taken over the corners, and typical is the
-tt run. Mismatch rows use 30 fixed-seed samples at tt, and the silicon
-population row uses 30 at each of the three corners. A row marked stretch
+tt run. Mismatch rows use 30 fixed-seed samples at tt, the window's two
+spread rows 30 at each of the three corners, and the silicon population
+row 30 at each of the three corners. A row marked stretch
 is printed but gates nothing. Every row is met, the stretch row for the
 local diode gm included. Every simulation integrates with gear. The status column is signoff's own word, which reads
 "on the schematic" for every simulated row, because the configuration is
@@ -211,8 +217,8 @@ below the supply at which the reference stops. The model also carries the
 test-pin copy with its gain, the window with its two thresholds as ratios of
 RR, and RDY. A branch can be held at a ratio of its current for fault
 studies. The defaults are the fit at tt, and the model bench fits every
-parameter at its own corner from short runs of the extracted core and
-receivers and the schematic window.
+parameter at its own corner from short runs of the extracted core,
+receivers, mux and window.
 
 The model bench then runs the model and the transistors at four supplies
 that were not fitted, with branch 2 held near 68%, and reports the largest

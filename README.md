@@ -37,16 +37,16 @@ VDD ----->| alc_startup |-->| alc_reference  |--------->| alc_fanout         |--
 ## Results
 
 Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
-R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The core and the six
-receivers are simulated from their extracted layouts (capacitance only), and
-the mux, the window, the standard cells and the 1.5 mm lines from their
-schematics and estimated wire loads. Every simulation integrates with gear
+R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Every analog block
+(the core, the six receivers, the mux and the window) is simulated from its
+extracted layout (capacitance only), and the standard cells and the 1.5 mm
+lines from their schematics and estimated wire loads. Every simulation integrates with gear
 (the configurations' [spice] options), because the trapezoidal rule rang on
 the branch currents at ss_cold. Signoff's own table labels every simulated
 row "on the schematic", since the configuration is of kind models; its
 footnotes name the cells that were simulated from SPICE. Mismatch rows use
-30 fixed-seed samples at tt, and the silicon population row 30 at each
-corner. The model, logic and flow rows come from the project's own
+30 fixed-seed samples at tt, the window's two spread rows 30 at each
+corner, and the silicon population row 30 at each corner. The model, logic and flow rows come from the project's own
 commands, which run at no analog corner, so signoff lists them under tt.
 The figures come from `bash .ci/run` in a fresh clone of commit 6707765
 beside a read-only copy of the shared folder, with CI=true and no HOME. It
@@ -111,27 +111,41 @@ noise, ground-shift and idle logic power estimates, and the
 
 ## Layout
 
-The core (reference, start-up and fan-out) and the receiver are drawn by
-Magic Tcl scripts with the kit's device generators, and each passes its own
-analog configuration (`signoff/alc_core.toml`, `signoff/alc_receiver.toml`)
-with zero DRC errors in both decks and an LVS match in the same CI run.
+Every analog block is drawn by a Magic Tcl script with the kit's device
+generators and hand-drawn metal: the core (reference, start-up and
+fan-out), the receiver, the mux and the window. Each passes its own analog
+configuration (`signoff/alc_core.toml`, `signoff/alc_receiver.toml`,
+`signoff/alc_mux.toml`, `signoff/alc_window.toml`) with zero DRC errors in
+both decks, an LVS match and the lef check in the same CI run, and every
+bench of `signoff/alcbiastree.toml` simulates the four from their
+extractions.
 
 | Cell | Area | Matching |
 |---|---|---|
-| alc_core | 18934 um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch and of RR; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; Rx (two res_xhigh_po segments) and Rc (80 res_generic_po segments) each in its own array with a dummy segment at each end |
-| alc_receiver | 1890.7 um2 | diode and replica stacks in two rows of ten fingers, A and B swapped between the rows, a dummy at each end of each row |
-| alc_mux | 828.4 um2 | nine slices in one row, each an inverter column beside its transmission gate, nfets below and pfets above; the OBS bus on metal2 along the foot of the gate nfets, under a VSS track that keeps the select wiring off it |
+| alc_core | CORE_AREA um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch and of RR; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; Rx (two res_xhigh_po segments) and Rc (80 res_generic_po segments) each in its own array with a dummy segment at each end |
+| alc_receiver | RX_AREA um2 | diode and replica stacks in two rows of ten fingers, A and B swapped between the rows, a dummy at each end of each row |
+| alc_mux | MUX_AREA um2 | nine slices in one row, each an inverter column beside its transmission gate, nfets below and pfets above; the OBS bus on metal2 along the foot of the gate nfets, under a VSS track that keeps the select wiring off it |
+| alc_window | WIN_AREA um2 | the 21 nfet ratio units (7 RR diode, 6 low sink, 8 high sink) in one column in the mirror-symmetric order R H L R H L H R L H R H L R H L H R L H R, so that every group's centroid is the middle unit, with a dummy unit at each end; the pfet diode and its two copies as eleven 8/20 fingers in one column, L H D H D L D L H with a dummy at each end, so that every group's centroid is the middle finger; clamps above the pfet column, enable switches and output inverters in two rows below |
 
-The areas are signoff's alc_core.area_um2 and alc_receiver.area_um2 in the
-CI run of commit 6707765. The core was redrawn around the new resistor pair
-and shrank from 26596 um2. The pictures `doc/alc_core_layout.png` and
-`doc/alc_receiver_layout.png` are made by `make pictures`.
+The areas are signoff's area_um2 of each cell in the CI run of commit
+CI_COMMIT. The pictures `doc/alc_core_layout.png`,
+`doc/alc_receiver_layout.png`, `doc/alc_mux_layout.png` and
+`doc/alc_window_layout.png` are made by `make pictures`.
 
-The mux is drawn in the same way. It has not been through CI yet: its area
-is alc_mux.area_um2 from a local `signoff run signoff/alc_mux.toml -j 2`,
-which passed with zero DRC errors in both decks, an LVS match of 36 devices
-and 20 ports, the LEF check and mux_leakage at every corner on the
-extracted netlist. The datasheet's figures still come from the schematic mux.
+Each cell's LEF abstract (`build/layout/CELL.lef`, from `make layout`) is
+written by Magic's `lef write -pinonly` from the cell's GDS
+(`flow/lef.tcl`), so it is never edited by hand. Its SIZE is the cell's
+bounding box over every shape, its pins are the labelled ports on the metal
+they are drawn on (VDD as power, VSS as ground), and the rest of the metal
+is obstruction. The sizes and pins below are read from the abstracts that
+`make layout` wrote at commit CI_COMMIT.
+
+| Cell | LEF size (um) | Pins |
+|---|---|---|
+| alc_core | 195.020 x 97.095 | VDD, VSS, RREN_B on met3; RREN, RDY, RR, OUT0..OUT5 on met2 |
+| alc_receiver | 172.360 x 10.980 | IN, VSS on met2; RET on met1 |
+| alc_mux | 47.500 x 17.440 | SEL0..SEL6, TPEN, CMPEN on met3; RET0..RET5, RR, TP, CMP on met2, every signal pin on the top edge; VDD, VSS on met1 straps along the cell |
+| alc_window | 60.340 x 150.040 | VDD, VSS on met3; EN, RR, CMP, ABOVE_LO, ABOVE_HI on met2 |
 
 ## Use
 
@@ -190,7 +204,8 @@ window comparator during a run, and `alc_logic` brings it out as WEN.
 
 - `spice/`: one block a file; `benches/`: plain ngspice decks, with shared
   fixtures in `benches/common/`; `rtl/`: the sequencer.
-- `layout/`: one Magic Tcl script a drawn cell (alc_core, alc_receiver),
+- `layout/`: one Magic Tcl script a drawn cell (alc_core, alc_receiver,
+  alc_mux, alc_window),
   built into `build/layout/` by `make layout`, and the script that makes the
   layout pictures in `doc/` (`make pictures`).
 - `signoff/`: the locked limits (an unchanged copy), the configuration of the
@@ -207,9 +222,11 @@ window comparator during a run, and `alc_logic` brings it out as WEN.
   OpenROAD flow at its slow and fast corners, and the reader of its reports.
 - `tests/`: the known-answer tests of our measurement code, with their
   inputs in `tests/cases/`; `tests/faults/`: the planted faults (a mux
-  switch on the wrong select, a window sink unit at half its length, a
-  replica unit strapped to a branch in the core's layout, and a pass bit set
-  from the low threshold alone in the sequencer).
+  pfet on the wrong select, a window sink unit at half its length, each in
+  the schematic and the layout alike; a replica unit strapped to a branch in
+  the core's layout; a low-sink unit strapped to the high sink in the
+  window's layout; and a pass bit set from the low threshold alone in the
+  sequencer).
 - `doc/datasheet.rst`: the datasheet, whose tables and curves are made by
   `doc/datasheet.py`; `doc/design_review.rst`: the review's findings and
   what covers them; `doc/failures/`: a note for each design failure met on
