@@ -21,7 +21,7 @@ $(VVP): rtl/alc_selftest.sv
 # and its absence fails the rule.
 layout: $(LAYOUTS) $(ABSTRACTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
