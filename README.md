@@ -205,7 +205,8 @@ window comparator during a run, and `alc_logic` brings it out as WEN.
 - `spice/`: one block a file; `benches/`: plain ngspice decks, with shared
   fixtures in `benches/common/`; `rtl/`: the sequencer.
 - `layout/`: one Magic Tcl script a drawn cell (alc_core, alc_receiver,
-  alc_mux, alc_window),
+  alc_mux, alc_window), with the drawing helpers that the core and the
+  window share in `layout/common/draw.tcl`,
   built into `build/layout/` by `make layout`, and the script that makes the
   layout pictures in `doc/` (`make pictures`).
 - `signoff/`: the locked limits (an unchanged copy), the configuration of the
