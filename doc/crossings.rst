@@ -63,10 +63,13 @@ Results
 -------
 
 Every row of the specification and of the project held at every crossing.
-The figures below come from ``make crossings`` at commit 7aadf83, with the
-core (Rx of res_xhigh_po in series with Rc of res_generic_po) and the six
-receivers simulated from their extracted layouts (capacitance only), and the
-mux, window and standard cells from their schematics. Every simulation integrates with gear. The row branch_accuracy is
+The figures below come from ``make crossings`` at commit 34a85cc, with
+every analog block (the core, with Rx of res_xhigh_po in series with Rc of
+res_generic_po, the six receivers, the mux and the window) simulated from
+its extracted layout (capacitance only), and the standard cells from their
+schematics. The core and the receivers are the same drawings as in the
+previous run at commit 7aadf83, and the first table's figures came out the
+same to the digits shown. Every simulation integrates with gear. The row branch_accuracy is
 printed at every crossing by ``signoff sim`` but holds at tt only, so it is
 left out. The silicon column is the startup bench's silicon_na, branch 0
 with res_xhigh_po's temperature coefficient put back on Rx alone.
@@ -150,49 +153,49 @@ with res_xhigh_po's temperature coefficient put back on Rx alone.
      - OTA tail copy (%)
      - Largest branch dip (%)
    * - ff_hot_low
-     - 0.858, 1.144
+     - 0.858, 1.146
      - 0.057
      - 9.9
      - 6, 55.5
      - 0.05
-     - 6.3
+     - 6.4
    * - ff_cold_high_rc
-     - 0.858, 1.145
+     - 0.853, 1.138
      - 0.010
      - 0.5
      - 6, 55.5
      - 0.18
-     - 7.2
+     - 7.1
    * - ss_hot_low_rc
-     - 0.858, 1.144
+     - 0.859, 1.147
      - 0.034
      - 18.2
      - 6, 55.5
      - 0.02
      - 6.6
    * - sf_cold
-     - 0.858, 1.143
-     - 0.061
+     - 0.862, 1.149
+     - 0.062
      - 20.4
      - 6, 55.5
      - 0.03
-     - 7.1
+     - 7.0
    * - sf_hot
-     - 0.858, 1.143
-     - 0.078
+     - 0.857, 1.144
+     - 0.079
      - 9.8
      - 6, 55.5
      - 0.04
      - 6.7
    * - fs_cold
-     - 0.858, 1.145
-     - 0.064
+     - 0.864, 1.153
+     - 0.069
      - 35.6
      - 6, 55.5
      - 0.01
      - 7.0
    * - fs_hot
-     - 0.858, 1.145
+     - 0.860, 1.147
      - 0.024
      - 8.9
      - 6, 55.5
