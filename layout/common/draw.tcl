@@ -1,7 +1,3 @@
-# Drawing helpers shared by layout/alc_core.tcl and layout/alc_window.tcl:
-# coordinates, wires, vias, placement, ports, and each device cell drawn by
-# the kit's generator with the pin offsets that the scripts wire to.
-
 # HELPERS
 # Every coordinate is in um, snapped to the 5 nm grid.
 proc q {value} {
