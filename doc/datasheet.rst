@@ -31,9 +31,9 @@ Every analog block is drawn in Magic: the core (reference, start-up,
 fan-out, replica mirrors), the receiver, the mux and the window. Every
 bench simulates the four from their extracted netlists (capacitance only),
 and the standard cells from their schematics. The drawn core covers
-CORE_AREA um2, the receiver RX_AREA um2, the mux MUX_AREA um2 and the window
-WIN_AREA um2 (signoff's area_um2 of each cell in the CI run of commit
-CI_COMMIT).
+18934 um2, the receiver 1890.7 um2, the mux 828.4 um2 and the window
+9053.1 um2 (signoff's area_um2 of each cell in the CI run of commit
+27b80af).
 
 .. image:: alc_core_layout.png
    :width: 45%

@@ -208,4 +208,5 @@ about it, and the bench or run that covers it. Rows named here are rows of
        of 6707765 the four benches' runs took 4435 s together (run files'
        times), against 7995 CPU-s of top and testpin before. Every
        simulation integrates with gear.
-     - CI wall time, given in the README (980 s for the CI run of 6707765)
+     - CI wall time, given in the README (1267 s for the CI run of 27b80af,
+       with every analog block extracted)

@@ -36,27 +36,24 @@ VDD ----->| alc_startup |-->| alc_reference  |--------->| alc_fanout         |--
 
 ## Results
 
-Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
-R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Every analog block
+Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
+high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Every analog block
 (the core, the six receivers, the mux and the window) is simulated from its
 extracted layout (capacitance only), and the standard cells and the 1.5 mm
-lines from their schematics and estimated wire loads. Every simulation integrates with gear
-(the configurations' [spice] options), because the trapezoidal rule rang on
-the branch currents at ss_cold. Signoff's own table labels every simulated
-row "on the schematic", since the configuration is of kind models; its
-footnotes name the cells that were simulated from SPICE. Mismatch rows use
-30 fixed-seed samples at tt, the window's two spread rows 30 at each
-corner, and the silicon population row 30 at each corner. The model, logic and flow rows come from the project's own
-commands, which run at no analog corner, so signoff lists them under tt.
-The figures come from `bash .ci/run` in a fresh clone of commit 6707765
-beside a read-only copy of the shared folder, with CI=true and no HOME. It
-took 980 s (16 min 20 s) on 8 cores and ended in SIGNOFF PASS for every
-configuration, with the open list empty. The datasheet's tables and curves
-come from the same run. The commits after it change the noise bench's
-operating point and the documents, and `bash .ci/run` in the same way on
-commit 7843067 passed again in 1108 s with the same table, and on commit
-e54a654 (one operating-point check shared by the mismatch and noise
-benches) in 973 s, again with the same table.
+lines from their schematics and estimated wire loads. Every simulation
+integrates with gear (the configurations' [spice] options), because the
+trapezoidal rule rang on the branch currents at ss_cold. Signoff's own table
+labels every simulated row "on the schematic", since the configuration is of
+kind models; its footnotes name the cells that were simulated from SPICE.
+Mismatch rows use 30 fixed-seed samples at tt, the window's two spread rows
+30 at each corner, and the silicon population row 30 at each corner. The
+model, logic and flow rows come from the project's own commands, which run
+at no analog corner, so signoff lists them under tt. The figures come from
+`bash .ci/run` in a fresh clone of commit 27b80af beside a read-only copy of
+the shared folder, with CI=true and no HOME. It took 1267 s (21 min 7 s) on
+8 cores and ended in SIGNOFF PASS for every configuration (alc_core,
+alc_mux, alc_receiver, alc_window and alcbiastree), with the open list
+empty. The datasheet's tables and curves come from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +63,7 @@ benches) in 973 s, again with the same table.
 | Branch-to-branch mismatch, sigma of the pair difference over mean | at most 3 | 0.81021 | % | tt, sigma of 30 samples | 0.81021 | 0.81021 | met |
 | Change of each branch across 1.62 to 1.98 V | at most 5 | 1.0186 | % | ss_cold | 0.35139 | 1.0186 | met |
 | Time after a 10 us supply ramp until every branch stays within 10% of its final value | at most 500 | 168.7 | us | ss_cold | 50.754 | 168.7 | met |
-| Test-pin copy against the branch it mirrors, pin at 0.9 V | at most 3 | 0.14801 | % | ff_hot | 0.10735 | 0.14801 | met |
+| Test-pin copy against the branch it mirrors, pin at 0.9 V | at most 3 | 0.14804 | % | ff_hot | 0.10746 | 0.14804 | met |
 | Whole circuit with the sequencer: pass bits set after power-up and self-test, typical corner | at least 6 | 6 |  | tt | 6 | 6 | met |
 | Whole circuit with the sequencer: pass bits set after power-up and self-test | at least 6 | 6 |  | tt | 6 | 6 | met |
 | Clock cycles from start until all six pass bits are set, fault-free | at most 64 | 55.501 | cycles | ss_cold | 55.5 | 55.501 | met |
@@ -75,7 +72,7 @@ benches) in 973 s, again with the same table.
 | Self-test fails the one branch held high, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met |
 | Level at which the faulty branch is held, against its fault-free value | at least 130 | 130.81 | % | ff_hot | 130.81 | 133.01 | met |
 | Local diode gm across 0 to 70 C against its 27 C value | at most 10 | 0.33174 | % | tt | 0.33174 | 0.33174 | met (stretch) |
-| Real-number model against the transistors, branch current | at most 3 | 0.082056 | % | ss_cold | 0.0058213 | 0.082056 | met |
+| Real-number model against the transistors, branch current | at most 3 | 0.082258 | % | ss_cold | 0.005824 | 0.082258 | met |
 | Self-checking bench and reset test of the sequencer: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 1.1685 | ns | tt | 1.1685 | 1.1685 | met |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.1343 | ns | tt | 0.1343 | 0.1343 | met |
@@ -84,14 +81,14 @@ benches) in 973 s, again with the same table.
 | OTA tail copying IN0 with the receiver's own pair, against branch 0 | at most 3 | 0.19877 | % | ff_hot | 0.021882 | 0.19877 | met |
 | Change of a delivered branch when its consumer's ground moves by +-50 mV against the core's | at most 0.1 | 0.013077 | % | ss_cold | 0 | 0.013077 | met |
 | Chip-to-chip spread of one untrimmed branch, sigma over mean (1.6%) | at most 0.016 | 0.010182 |  | tt, sigma/mean of 30 samples | 0.010182 | 0.010182 | met |
-| Low trip point of the window, observed current over RR (6/7, +-3%) | at least 0.8314, at most 0.8829 | 0.85844 |  | ff_hot | 0.85811 | 0.85844 | met |
-| High trip point of the window, observed current over RR (8/7, +-3%) | at least 1.1086, at most 1.1771 | 1.1448 |  | tt | 1.1443 | 1.1448 | met |
-| Sigma of the low trip point under mismatch | at most 0.0086 | 0.0076462 |  | tt, sigma of 30 samples | 0.0076462 | 0.0076462 | met |
-| Sigma of the high trip point under mismatch | at most 0.0114 | 0.0099722 |  | tt, sigma of 30 samples | 0.0099722 | 0.0099722 | met |
-| Test-pin copy of branch 0 under mismatch, mean +- 3 sigma | at least -3, at most 3 | 1.756 | % | tt, 3sigma of 30 samples | -1.5585 | 1.756 | met |
+| Low trip point of the window, observed current over RR (6/7, +-3%) | at least 0.8314, at most 0.8829 | 0.86343 |  | ss_cold | 0.85112 | 0.86343 | met |
+| High trip point of the window, observed current over RR (8/7, +-3%) | at least 1.1086, at most 1.1771 | 1.152 |  | ss_cold | 1.1367 | 1.152 | met |
+| Sigma of the low trip point under mismatch | at most 0.0086 | 0.0067466 |  | ss_cold, sigma of 30 samples | 0.0050841 | 0.0067466 | met |
+| Sigma of the high trip point under mismatch | at most 0.0114 | 0.01044 |  | ss_cold, sigma of 30 samples | 0.0077148 | 0.01044 | met |
+| Test-pin copy of branch 0 under mismatch, mean +- 3 sigma | at least -3, at most 3 | 1.7564 | % | tt, 3sigma of 30 samples | -1.5589 | 1.7564 | met |
 | Fault-free self-test under mismatch: pass bits set, mean over samples | at least 6 | 6 |  | tt, mean of 30 samples | 6 | 6 | met |
-| Leakage of the open mux switches into the bus, branch 0 or RR to TP and branch 0 to CMP (1% of a 250 nA branch) | at most 2.5 | 0.25319 | nA | ss_cold | 0.0024 | 0.25319 | met |
-| Drop from RR to TP, RR sourced into the tester at 0.9 V. The fan-out's RR source loses under 0.1% of its current up to 1.375 V on RR at ss_cold, the lowest supply, so the mux may drop 0.45 V | at most 0.45 | 0.047979 | V | ss_cold | 0.0009905 | 0.047979 | met |
+| Leakage of the open mux switches into the bus, branch 0 or RR to TP and branch 0 to CMP (1% of a 250 nA branch) | at most 2.5 | 0.17918 | nA | ss_cold | 0.0004 | 0.17918 | met |
+| Drop from RR to TP, RR sourced into the tester at 0.9 V. The fan-out's RR source loses under 0.1% of its current up to 1.375 V on RR at ss_cold, the lowest supply, so the mux may drop 0.45 V | at most 0.45 | 0.048128 | V | ss_cold | 0.0009903 | 0.048128 | met |
 | Time with TPEN and CMPEN both high, sequencer in d_cosim | at most 0 | 0 | ns | tt | 0 | 0 | met |
 | Lowest branch current with the resistor's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 | at least 160 | 181.87 | nA | ss_cold | 181.87 | 354.18 | met |
 | Highest branch current with the resistor's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 | at most 380 | 355.41 | nA | ff_hot | 183.01 | 355.41 | met |
@@ -122,13 +119,13 @@ extractions.
 
 | Cell | Area | Matching |
 |---|---|---|
-| alc_core | CORE_AREA um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch and of RR; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; Rx (two res_xhigh_po segments) and Rc (80 res_generic_po segments) each in its own array with a dummy segment at each end |
-| alc_receiver | RX_AREA um2 | diode and replica stacks in two rows of ten fingers, A and B swapped between the rows, a dummy at each end of each row |
-| alc_mux | MUX_AREA um2 | nine slices in one row, each an inverter column beside its transmission gate, nfets below and pfets above; the OBS bus on metal2 along the foot of the gate nfets, under a VSS track that keeps the select wiring off it |
-| alc_window | WIN_AREA um2 | the 21 nfet ratio units (7 RR diode, 6 low sink, 8 high sink) in one column in the mirror-symmetric order R H L R H L H R L H R H L R H L H R L H R, so that every group's centroid is the middle unit, with a dummy unit at each end; the pfet diode and its two copies as eleven 8/20 fingers in one column, L H D H D L D L H with a dummy at each end, so that every group's centroid is the middle finger; clamps above the pfet column, enable switches and output inverters in two rows below |
+| alc_core | 18934 um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch and of RR; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; Rx (two res_xhigh_po segments) and Rc (80 res_generic_po segments) each in its own array with a dummy segment at each end |
+| alc_receiver | 1890.7 um2 | diode and replica stacks in two rows of ten fingers, A and B swapped between the rows, a dummy at each end of each row |
+| alc_mux | 828.4 um2 | nine slices in one row, each an inverter column beside its transmission gate, nfets below and pfets above; the OBS bus on metal2 along the foot of the gate nfets, under a VSS track that keeps the select wiring off it |
+| alc_window | 9053.1 um2 | the 21 nfet ratio units (7 RR diode, 6 low sink, 8 high sink) in one column in the mirror-symmetric order R H L R H L H R L H R H L R H L H R L H R, so that every group's centroid is the middle unit, with a dummy unit at each end; the pfet diode and its two copies as eleven 8/20 fingers in one column, L H D H D L D L H with a dummy at each end, so that every group's centroid is the middle finger; clamps above the pfet column, enable switches and output inverters in two rows below |
 
 The areas are signoff's area_um2 of each cell in the CI run of commit
-CI_COMMIT. The pictures `doc/alc_core_layout.png`,
+27b80af. The pictures `doc/alc_core_layout.png`,
 `doc/alc_receiver_layout.png`, `doc/alc_mux_layout.png` and
 `doc/alc_window_layout.png` are made by `make pictures`.
 
@@ -138,7 +135,7 @@ written by Magic's `lef write -pinonly` from the cell's GDS
 bounding box over every shape, its pins are the labelled ports on the metal
 they are drawn on (VDD as power, VSS as ground), and the rest of the metal
 is obstruction. The sizes and pins below are read from the abstracts that
-`make layout` wrote at commit CI_COMMIT.
+`make layout` wrote at commit 27b80af.
 
 | Cell | LEF size (um) | Pins |
 |---|---|---|
