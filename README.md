@@ -53,7 +53,8 @@ at no analog corner, so signoff lists them under tt. The figures come from
 the shared folder, with CI=true and no HOME. It took 1267 s (21 min 7 s) on
 8 cores and ended in SIGNOFF PASS for every configuration (alc_core,
 alc_mux, alc_receiver, alc_window and alcbiastree), with the open list
-empty. The datasheet's tables and curves come from the same run.
+empty. The datasheet's tables and curves come from the same run. The
+commits after it change only comments and documents.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
