@@ -44,8 +44,11 @@ VHI hi_s 0 pwl 0 0 1400u 0 1400.005u {vdd} 1470u {vdd} 1470.005u 0
 RLO lo_s above_lo 1k
 RHI hi_s above_hi 1k
 
+* POWER-DOWN, HELD LOW
+XPDTIE vss vss vdd vdd pd_high pd sky130_fd_sc_hd__conb_1
+
 * DUT
-XDUT vdd vss clk start msel0 msel1 msel2 rdy above_lo above_hi
+XDUT vdd vss clk start msel0 msel1 msel2 rdy pd above_lo above_hi
 + pass0 pass1 pass2 pass3 pass4 pass5 sel0 sel1 sel2 sel3 sel4 sel5 sel6
 + tpen cmpen rren rren_b wen alc_logic
 

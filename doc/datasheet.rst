@@ -212,13 +212,22 @@ Model
 
 model/alcbiastree.sv is a real-number model of the whole block with the
 sequencer's RTL inside, for the chip's top-level simulations. Each branch is
-I0 (1 + s (VDD - 1.8)) with a first-order start-up after its delay, and zero
-below the supply at which the reference stops. The model also carries the
-test-pin copy with its gain, the window with its two thresholds as ratios of
-RR, and RDY. A branch can be held at a ratio of its current for fault
+g(TRIM) I0 (1 + s (VDD - 1.8)) with a first-order start-up after its delay,
+and zero below the supply at which the reference stops. The model also
+carries the test-pin copy with its gain, the window with its two thresholds
+as ratios of RR, and RDY. RR and the supply current scale with g(TRIM) as
+the branches do. A branch can be held at a ratio of its current for fault
 studies. The defaults are the fit at tt, and the model bench fits every
 parameter at its own corner from short runs of the extracted core,
 receivers, mux and window.
+
+In power-down (pd high) RDY falls, the sequencer is held in reset and every
+current decays to zero with its own time constant. The release is a fresh
+start-up, with the delays and time constant of a power-up. The trim gain
+g of each code is a table of 32 entries. Until the model bench fits it, the
+table holds the nominal step, g = 1 + 0.015 (code - 16), and the power-down
+time constant is a 1 us estimate. The model bench drives the model at code
+16 with pd low, as its transistor runs are.
 
 The model bench then runs the model and the transistors at four supplies
 that were not fitted, with branch 2 held near 68%, and reports the largest

@@ -8,6 +8,8 @@ module alcbiastree #(
   input  logic       clk,
   input  logic       start,
   input  logic [2:0] msel,
+  input  logic       pd,           // power-down
+  input  logic [4:0] trim,         // reference trim, 16 untrimmed
   input  int         hold_branch,  // branch held for fault studies, -1 for none
   input  real        hold_ratio,   // its current against the fault-free value
   output real        out0_na,      // delivered branch currents
@@ -32,9 +34,9 @@ module alcbiastree #(
   // PARAMETERS
   // Defaults are the fit at the typical corner (tt, 1.8 V, 27 C) made by
   // "signoff sim signoff/alcbiastree.toml model --corner tt --samples 0" on
-  // commit d5a57e8, with the extracted core and receivers. window_tau_us is
-  // not fitted. The model bench passes each corner's fit as plusargs of the
-  // same names.
+  // commit d5a57e8, with the extracted core and receivers. window_tau_us,
+  // pd_tau_us and the trim gains are not fitted. The model bench passes each
+  // corner's fit as plusargs of the same names.
   real branch_na [6];
   real rr_na;             // reference replica, five units like a branch
   real line_per_v;        // s in I0 (1 + s (VDD - 1.8))
@@ -48,6 +50,8 @@ module alcbiastree #(
   real window_hi;
   real window_tau_us;     // settling of the observed current at the comparator
   real supply_na;
+  real pd_tau_us;         // decay of every current in power-down
+  real trim_gain [32];    // every current against its value at code 16
 
   initial begin
     real value;
@@ -65,6 +69,11 @@ module alcbiastree #(
     window_hi      = 1.14482;
     window_tau_us  = 5.0;
     supply_na      = 161.82;
+    pd_tau_us      = 1.0;  // estimate from a receiver's gate charge, not a fit
+
+    // Nominal step of 1.5% a code, not a fit.
+    for (int code = 0; code < 32; code++)
+      trim_gain[code] = 1.0 + 0.015 * (code - 16);
 
     for (int k = 0; k < 6; k++) begin
       value = branch_na[k];
@@ -83,21 +92,30 @@ module alcbiastree #(
     void'($value$plusargs("window_hi=%f", window_hi));
     void'($value$plusargs("window_tau_us=%f", window_tau_us));
     void'($value$plusargs("supply_na=%f", supply_na));
+    void'($value$plusargs("pd_tau_us=%f", pd_tau_us));
+
+    for (int code = 0; code < 32; code++) begin
+      value = trim_gain[code];
+      void'($value$plusargs($sformatf("trim_gain%0d=%%f", code), value));
+      trim_gain[code] = value;
+    end
   end
 
   // SUPPLY DETECTOR AND READY
+  // Release from power-down is a fresh start-up, timed like power-up.
   real  good_since_ns;
-  logic supply_good;
+  logic supply_good, powered;
 
   always @* supply_good = vdd >= vdd_min;
+  always @* powered     = supply_good && pd === 1'b0;
 
-  always @(supply_good)
+  always @(powered)
     good_since_ns = $realtime;
 
   // BRANCHES
-  // Each branch follows I0 (1 + s (VDD - 1.8)) through a first-order lag
-  // once the start-up delay has passed, and decays with the same lag when
-  // the supply falls below vdd_min.
+  // Each branch follows g(TRIM) I0 (1 + s (VDD - 1.8)) through a first-order
+  // lag once the start-up delay has passed, and decays with the same lag
+  // when the supply falls below vdd_min, or with pd_tau_us in power-down.
   real  branch [6];
   real  rr;
   real  observed;
@@ -119,21 +137,23 @@ module alcbiastree #(
   endfunction
 
   always begin
-    real line, target, scale, seen, rr_target;
+    real line, gain, tau, target, scale, seen, rr_target;
 
     #(STEP_NS);
-    reference_on = supply_good && $realtime - good_since_ns >= start_delay_us * 1000.0;
-    rdy          = supply_good && $realtime - good_since_ns >= rdy_delay_us * 1000.0;
+    reference_on = powered && $realtime - good_since_ns >= start_delay_us * 1000.0;
+    rdy          = powered && $realtime - good_since_ns >= rdy_delay_us * 1000.0;
     line         = 1.0 + line_per_v * (vdd - 1.8);
+    gain         = trim_gain[trim];
+    tau          = pd === 1'b0 ? start_tau_us : pd_tau_us;
 
     for (int k = 0; k < 6; k++) begin
       scale     = k == hold_branch ? hold_ratio : 1.0;
-      target    = reference_on ? branch_na[k] * line * scale : 0.0;
-      branch[k] = settle(branch[k], target, start_tau_us);
+      target    = reference_on ? branch_na[k] * gain * line * scale : 0.0;
+      branch[k] = settle(branch[k], target, tau);
     end
 
-    rr_target = reference_on && rr_en ? rr_na * line : 0.0;
-    rr        = settle(rr, rr_target, start_tau_us);
+    rr_target = reference_on && rr_en ? rr_na * gain * line : 0.0;
+    rr        = settle(rr, rr_target, tau);
 
     // observed current at the window, or at the test pin
     seen = 0.0;
@@ -166,7 +186,15 @@ module alcbiastree #(
       above_hi = observed > window_hi * rr;
     end
 
-    idd_na = supply_good ? supply_na * line : 0.0;
+    // SUPPLY
+    // Steps with the supply detector as at power-up, and decays with the
+    // branches in power-down.
+    if (powered)
+      idd_na = supply_na * gain * line;
+    else if (supply_good)
+      idd_na = settle(idd_na, 0.0, pd_tau_us);
+    else
+      idd_na = 0.0;
   end
 
   always @(posedge win_en)
@@ -176,6 +204,7 @@ module alcbiastree #(
   alc_selftest sequencer (
     .clk      (clk),
     .rdy      (rdy),
+    .pd       (pd),
     .start    (start),
     .msel     (msel),
     .above_lo (above_lo),

@@ -7,6 +7,8 @@ module replay;
   logic       clk = 1'b0;
   logic       start = 1'b0;
   logic [2:0] msel = 3'd7;
+  logic       pd = 1'b0;
+  logic [4:0] trim = 5'd16;
   int         hold_branch = -1;
   real        hold_ratio = 1.0;
 
@@ -21,6 +23,8 @@ module replay;
     .clk         (clk),
     .start       (start),
     .msel        (msel),
+    .pd          (pd),
+    .trim        (trim),
     .hold_branch (hold_branch),
     .hold_ratio  (hold_ratio),
     .out0_na     (out_na[0]),
@@ -86,6 +90,20 @@ module replay;
     end
     $fclose(handle);
   endtask
+
+  // STATIC PINS
+  initial begin
+    int level, code;
+
+    if ($value$plusargs("pd=%d", level)) begin
+      if (level != 0 && level != 1) $fatal(1, "+pd=%0d is not 0 or 1", level);
+      pd = level[0];
+    end
+    if ($value$plusargs("trim=%d", code)) begin
+      if (code < 0 || code > 31) $fatal(1, "+trim=%0d is not a code from 0 to 31", code);
+      trim = code[4:0];
+    end
+  end
 
   // SUPPLY
   // Linear between breakpoints, updated every 100 ns.

@@ -4,6 +4,7 @@
 module alc_selftest (
   input  logic       clk,        // 100 kHz
   input  logic       rdy,        // from the start-up block, low holds reset
+  input  logic       pd,         // power-down, high holds reset
   input  logic       start,
   input  logic [2:0] msel,
   input  logic       above_lo,
@@ -31,11 +32,15 @@ module alc_selftest (
   } state_t;
 
   // RESET SYNCHRONISER
-  logic reset_meta, reset_n;
+  // Power-down and a low RDY both clear every flop at once, and release on
+  // the clock.
+  logic powered, reset_meta, reset_n;
 
-  always_ff @(posedge clk or negedge rdy)
-    if (!rdy) {reset_n, reset_meta} <= 2'b00;
-    else      {reset_n, reset_meta} <= {reset_meta, 1'b1};
+  assign powered = rdy && !pd;
+
+  always_ff @(posedge clk or negedge powered)
+    if (!powered) {reset_n, reset_meta} <= 2'b00;
+    else          {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
   // FREE-RUNNING SYNCHRONISERS
   // The start synchroniser comes out of reset high, so a start pin already

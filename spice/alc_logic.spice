@@ -1,4 +1,4 @@
-.subckt alc_logic VDD VSS CLK START MSEL0 MSEL1 MSEL2 RDY ABOVE_LO ABOVE_HI
+.subckt alc_logic VDD VSS CLK START MSEL0 MSEL1 MSEL2 RDY PD ABOVE_LO ABOVE_HI
 + PASS0 PASS1 PASS2 PASS3 PASS4 PASS5 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
 + TPEN CMPEN RREN RREN_B WEN
 
@@ -7,6 +7,7 @@
 * before the bridges sample them.
 XBCLK   CLK      VSS VSS VDD VDD clk_b   sky130_fd_sc_hd__buf_2
 XBRDY   RDY      VSS VSS VDD VDD rdy_b   sky130_fd_sc_hd__buf_2
+XBPD    PD       VSS VSS VDD VDD pd_b    sky130_fd_sc_hd__buf_2
 XBSTART START    VSS VSS VDD VDD start_b sky130_fd_sc_hd__buf_2
 XBMSEL2 MSEL2    VSS VSS VDD VDD msel2_b sky130_fd_sc_hd__buf_2
 XBMSEL1 MSEL1    VSS VSS VDD VDD msel1_b sky130_fd_sc_hd__buf_2
@@ -14,15 +15,15 @@ XBMSEL0 MSEL0    VSS VSS VDD VDD msel0_b sky130_fd_sc_hd__buf_2
 XBLO    ABOVE_LO VSS VSS VDD VDD lo_b    sky130_fd_sc_hd__buf_2
 XBHI    ABOVE_HI VSS VSS VDD VDD hi_b    sky130_fd_sc_hd__buf_2
 
-AIN [clk_b rdy_b start_b msel2_b msel1_b msel0_b lo_b hi_b]
-+ [clk_d rdy_d start_d msel2_d msel1_d msel0_d lo_d hi_d] alc_adc
+AIN [clk_b rdy_b pd_b start_b msel2_b msel1_b msel0_b lo_b hi_b]
++ [clk_d rdy_d pd_d start_d msel2_d msel1_d msel0_d lo_d hi_d] alc_adc
 .model alc_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 
 * SEQUENCER
 * d_cosim takes the module's ports in declaration order, inputs first, and
 * a vector port bit by bit from its MSB, so msel is listed 2, 1, 0 and the
 * outputs pass 5 down to 0, then sel 6 down to 0.
-ASEQ [clk_d rdy_d start_d msel2_d msel1_d msel0_d lo_d hi_d]
+ASEQ [clk_d rdy_d pd_d start_d msel2_d msel1_d msel0_d lo_d hi_d]
 + [pass5_d pass4_d pass3_d pass2_d pass1_d pass0_d
 + sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
 + tpen_d cmpen_d rren_d wen_d] alc_seq

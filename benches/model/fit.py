@@ -16,6 +16,8 @@ SUPPLY_RANGE = (1.62, 1.8, 1.98)
 CHECK_LEVELS = (1.75, 1.66, 1.85, 1.94)
 HELD_BRANCH = 2
 PARALLEL = 2
+# The transistor runs are untrimmed and powered, so the model's pins match them.
+MODEL_PINS = ("+pd=0", "+trim=16")
 
 # TIMELINE, IN US
 # A supply step kicks every branch by a few % and the reference takes tens of us to recover,
@@ -452,8 +454,8 @@ def run_model(folder, points, samples, hold_ratio):
     (folder / "check_samples.txt").write_text("".join(f"{time:g}\n" for time in samples))
     arguments = [line.strip() for line in (folder / "model.plusargs").read_text().splitlines() if line.strip()]
     with open(folder / "replay.log", "w") as log:
-        done = subprocess.run(["vvp", "-n", str(binary), *arguments, "+supply=check_supply.txt", "+samples=check_samples.txt",
-                               f"+hold_branch={HELD_BRANCH}", f"+hold_ratio={hold_ratio:.8g}"],
+        done = subprocess.run(["vvp", "-n", str(binary), *arguments, *MODEL_PINS, "+supply=check_supply.txt",
+                               "+samples=check_samples.txt", f"+hold_branch={HELD_BRANCH}", f"+hold_ratio={hold_ratio:.8g}"],
                               cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise MeasureError(f"the model's replay exited {done.returncode}; see {folder}/replay.log")

@@ -25,6 +25,8 @@ module ripple;
     .clk         (clk),
     .start       (start),
     .msel        (msel),
+    .pd          (1'b0),
+    .trim        (5'd16),
     .hold_branch (-1),
     .hold_ratio  (1.0),
     .out0_na     (out_na[0]),
