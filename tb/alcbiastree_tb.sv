@@ -9,11 +9,17 @@ module alcbiastree_tb;
   localparam real HOLD_LOW    = 0.69;
   localparam real HOLD_HIGH   = 1.31;
   localparam real HOLD_OBSERVE = 0.8;     // marks the observed branch
+  localparam int  PD_CYCLES   = 10;       // power-down held this long
+  localparam real PD_BRANCH_NA = 0.5;     // branch left in power-down
+  localparam int  SETTLE_CYCLES = 30;     // release to a settled reference
+  localparam real TRIM_ERROR  = 1e-3;     // current ratio against the gain table
 
   real        vdd;
   logic       clk;
   logic       start;
   logic [2:0] msel;
+  logic       pd;
+  logic [4:0] trim;
   int         hold_branch;
   real        hold_ratio;
 
@@ -30,6 +36,8 @@ module alcbiastree_tb;
     .clk         (clk),
     .start       (start),
     .msel        (msel),
+    .pd          (pd),
+    .trim        (trim),
     .hold_branch (hold_branch),
     .hold_ratio  (hold_ratio),
     .out0_na     (out_na[0]),
@@ -162,6 +170,66 @@ module alcbiastree_tb;
       check(!cmp_en && !win_en, "comparator left on after start fell");
   endtask
 
+  // POWER-DOWN WATCH
+  // Every switch must open and the pass bits clear as PD rises, before RDY
+  // falls, and stay so while PD is high. From PD rising until a run starts
+  // after the release, no pass bit may be set.
+  bit         pass_barred = 0;
+  logic [5:0] states_cut = '0;  // sequencer states that PD has cut
+
+  always @(posedge pd) begin
+    pass_barred = 1;
+    #1;
+    all_open("1 ns after PD rose");
+    check(pass == '0, $sformatf("pass %b 1 ns after PD rose", pass));
+  end
+
+  always @(posedge clk)
+    if (pd) begin
+      #0.001;
+      all_open("in power-down");
+      check(pass == '0, $sformatf("pass %b in power-down", pass));
+    end
+
+  always @(posedge win_en)
+    if (!pd) pass_barred = 0;
+
+  always @(pass) begin
+    #0.001;
+    if (pass_barred) check(pass == '0, $sformatf("pass %b set after power-down before a new run", pass));
+  end
+
+  // Raises PD, checks the analog side off after the hold, and releases PD
+  // with start as it is. The sequencer's state is recorded as PD cuts it.
+  task automatic power_down;
+    states_cut[dut.sequencer.state] = 1'b1;
+    pd = 1'b1;
+    cycles(PD_CYCLES);
+    check(!rdy, "RDY high in power-down");
+    for (int k = 0; k < 6; k++)
+      check(out_na[k] < PD_BRANCH_NA, $sformatf("branch %0d at %0.3f nA in power-down", k, out_na[k]));
+    check(idd_na < PD_BRANCH_NA, $sformatf("supply %0.3f nA in power-down", idd_na));
+    between_edges;
+    pd = 1'b0;
+  endtask
+
+  // After a release with start high: the reference comes back and nothing
+  // runs until start has been low. The next self-test must pass.
+  task automatic after_release(input string when);
+    logic [5:0] result;
+    real        taken;
+    int         seen;
+
+    seen = runs_seen;
+    wait (rdy === 1'b1);
+    cycles(SETTLE_CYCLES);
+    check(runs_seen == seen && pass == '0, $sformatf("%s: a run or a pass bit with start held high", when));
+    all_open(when);
+    self_test(result, taken);
+    check(result == 6'h3f, $sformatf("%s: the next run passed %b", when, result));
+    end_run;
+  endtask
+
   // Waits long enough for a held branch to settle (ten time constants).
   task automatic hold(input int branch, input real ratio);
     between_edges;
@@ -175,11 +243,18 @@ module alcbiastree_tb;
   real        taken;
   real        ratio;
   int         seen;
+  real        base_na [6];     // untrimmed and powered
+  real        base_idd_na;
+  int         release_run = 0;
+  int         release_no_run = 0;
+  int         trim_codes [2] = '{0, 31};
 
   initial begin
     vdd         = 0.0;
     start       = 1'b1;
     msel        = 3'd7;
+    pd          = 1'b0;
+    trim        = 5'd16;
     hold_branch = -1;
     hold_ratio  = 1.0;
 
@@ -272,6 +347,112 @@ module alcbiastree_tb;
     check(sel == 7'h08 && tp_en, "code 3 not served again after the run");
 
     ask_code(3'd7);
+    all_open("idle after the runs");
+    foreach (base_na[k]) base_na[k] = out_na[k];
+    base_idd_na = idd_na;
+
+    // POWER-DOWN WITH A CODE SERVED
+    // Release is a fresh start-up, after which the code is served again.
+    ask_code(3'd2);
+    between_edges;
+    power_down;
+    check(sel == '0 && !tp_en, "code 2 still served after the release");
+    wait (rdy === 1'b1);
+    cycles(SETTLE_CYCLES);
+    check(sel == 7'h04 && tp_en, $sformatf("code 2 after the release gave sel %b, tp %b", sel, tp_en));
+    check(out_na[2] > 0.99 * base_na[2] && out_na[2] < 1.01 * base_na[2],
+          $sformatf("branch 2 at %0.2f nA after the release, %0.2f nA before", out_na[2], base_na[2]));
+    ask_code(3'd7);
+
+    // POWER-DOWN AT EVERY CYCLE OF A RUN
+    // PD rises from the edge of start to past the end of the run, so every
+    // state of the sequencer is cut, and falls with start still high.
+    for (int delay = 0; delay <= RUN_CYCLES + 4; delay++) begin
+      between_edges;
+      start = 1'b1;
+      repeat (delay) between_edges;
+      power_down;
+      after_release($sformatf("PD %0d cycles into a run", delay));
+    end
+
+    // POWER-DOWN AS START FALLS
+    for (int delay = 0; delay <= 4; delay++) begin
+      self_test(result, taken);
+      check(result == 6'h3f, $sformatf("run before PD passed %b", result));
+      between_edges;
+      start = 1'b0;
+      repeat (delay) between_edges;
+      seen = runs_seen;
+      power_down;
+      wait (rdy === 1'b1);
+      cycles(SETTLE_CYCLES);
+      check(runs_seen == seen && pass == '0,
+            $sformatf("PD %0d cycles after start fell: a run or pass %b after the release", delay, pass));
+      all_open($sformatf("PD %0d cycles after start fell", delay));
+    end
+    check(states_cut == 6'b111111, $sformatf("PD cut the states %b, not all six", states_cut));
+
+    // POWER-DOWN ACROSS THE START EDGE
+    // PD rises before start, or falls before or after start rises. A start
+    // edge that the sequencer sees after its reset makes a whole run, any
+    // other makes none, and never a run that stops short.
+    for (int offset = -2; offset <= 14; offset++) begin
+      between_edges;
+      start = 1'b0;
+      cycles(5);
+      between_edges;
+      if (offset < 0) begin
+        pd = 1'b1;
+        repeat (-offset) between_edges;
+        start = 1'b1;
+        cycles(PD_CYCLES);
+        between_edges;
+        pd = 1'b0;
+      end else begin
+        power_down;
+        repeat (offset) between_edges;
+        start = 1'b1;
+      end
+      seen = runs_seen;
+      cycles(RUN_CYCLES + 16);
+      if (runs_seen == seen) begin
+        check(pass == '0, $sformatf("start %0d cycles after release: pass %b with no run", offset, pass));
+        all_open($sformatf("start %0d cycles after release, no run", offset));
+        release_no_run++;
+      end else begin
+        check(runs_seen == seen + 1 && pass == 6'h3f,
+              $sformatf("start %0d cycles after release: %0d runs, pass %b", offset, runs_seen - seen, pass));
+        release_run++;
+      end
+      end_run;
+    end
+    check(release_run > 0 && release_no_run > 0,
+          $sformatf("start after release gave %0d runs and %0d without", release_run, release_no_run));
+
+    // TRIM
+    // Every current follows the gain of its code, RR with it, so the
+    // self-test passes at both ends of the range.
+    foreach (trim_codes[index]) begin
+      between_edges;
+      trim = trim_codes[index];
+      cycles(25);
+      ratio = dut.trim_gain[trim] / dut.trim_gain[16];
+      for (int k = 0; k < 6; k++)
+        check(magnitude(out_na[k] / (base_na[k] * ratio) - 1.0) < TRIM_ERROR,
+              $sformatf("code %0d: branch %0d at %0.2f nA against %0.2f nA untrimmed", trim, k, out_na[k], base_na[k]));
+      check(magnitude(idd_na / (base_idd_na * ratio) - 1.0) < TRIM_ERROR,
+            $sformatf("code %0d: supply %0.2f nA against %0.2f nA untrimmed", trim, idd_na, base_idd_na));
+      self_test(result, taken);
+      check(result == 6'h3f, $sformatf("code %0d: run passed %b", trim, result));
+      end_run;
+      between_edges;
+      msel = 3'd6;
+      cycles(20);
+      check(tp_na < 0.0 && magnitude(-tp_na / out_na[0] - 1.0) < COPY_ERROR,
+            $sformatf("code %0d: TP %0.2f nA against RR near %0.2f nA", trim, tp_na, out_na[0]));
+      ask_code(3'd7);
+    end
+
     all_open("idle at the end");
 
     $display("failures = %0d", failures);
