@@ -27,6 +27,11 @@ pulse and sets one pass bit for each branch that lies inside the window.
 While no run is active its clock is gated by a sky130_fd_sc_hd__dlclkp cell
 and only the start and code synchronisers are clocked.
 
+PD high resets the sequencer at once, as a low RDY does, so every switch
+opens and the pass bits clear. The reset is released on the second clock
+edge after PD is low and RDY high. A run then needs start to be seen low
+and rise again, so a start pin held high across the release starts nothing.
+
 Every analog block is drawn in Magic: the core (reference, start-up,
 fan-out, replica mirrors), the receiver, the mux and the window. Every
 bench simulates the four from their extracted netlists (capacitance only),

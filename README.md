@@ -186,8 +186,8 @@ off. SIGNOFF OPEN means that every failing item is on the open list in
 | alc_window | spice/alc_window.spice | VDD VSS EN CMP RR ABOVE_LO ABOVE_HI |
 | alc_line | spice/alc_line.spice | A B VSS (estimated 1.5 mm met2 line) |
 | alcbiastree | spice/alcbiastree.spice | analog top: VDD VSS, logic-side pins, FAR0..5, IN0..5, TP |
-| alc_selftest | rtl/alc_selftest.sv | clk rdy start msel[2:0] above_lo above_hi, pass[5:0] sel[6:0] tp_en cmp_en rr_en win_en |
-| alcbiastree (model) | model/alcbiastree.sv | real-valued vdd, clk start msel[2:0], branch held for fault studies; branch, test-pin and supply currents, rdy pass[5:0] and the mux and window controls |
+| alc_selftest | rtl/alc_selftest.sv | clk rdy pd start msel[2:0] above_lo above_hi, pass[5:0] sel[6:0] tp_en cmp_en rr_en win_en |
+| alcbiastree (model) | model/alcbiastree.sv | real-valued vdd, clk start msel[2:0] pd trim[4:0], branch held for fault studies; branch, test-pin and supply currents, rdy pass[5:0] and the mux and window controls |
 | alc_logic | spice/alc_logic.spice | d_cosim wrapper of alc_selftest with 5 ns bridges and sky130_fd_sc_hd buffers |
 
 A consumer copies IN with exactly the receiver's own structure: four stacks
