@@ -102,7 +102,8 @@ module alcbiastree #(
   end
 
   // SUPPLY DETECTOR AND READY
-  // Release from power-down is a fresh start-up, timed like power-up.
+  // Release from power-down is a fresh start-up, timed like power-up. An
+  // unknown or floating pd counts as power-down, so an unwired pin shows.
   real  good_since_ns;
   logic supply_good, powered;
 

@@ -248,6 +248,7 @@ module alcbiastree_tb;
   int         release_run = 0;
   int         release_no_run = 0;
   int         trim_codes [2] = '{0, 31};
+  string      when;
 
   initial begin
     vdd         = 0.0;
@@ -397,6 +398,8 @@ module alcbiastree_tb;
     // edge that the sequencer sees after its reset makes a whole run, any
     // other makes none, and never a run that stops short.
     for (int offset = -2; offset <= 14; offset++) begin
+      when = offset < 0 ? $sformatf("PD %0d cycles before start", -offset)
+                        : $sformatf("start %0d cycles after release", offset);
       between_edges;
       start = 1'b0;
       cycles(5);
@@ -416,12 +419,12 @@ module alcbiastree_tb;
       seen = runs_seen;
       cycles(RUN_CYCLES + 16);
       if (runs_seen == seen) begin
-        check(pass == '0, $sformatf("start %0d cycles after release: pass %b with no run", offset, pass));
-        all_open($sformatf("start %0d cycles after release, no run", offset));
+        check(pass == '0, $sformatf("%s: pass %b with no run", when, pass));
+        all_open($sformatf("%s, no run", when));
         release_no_run++;
       end else begin
         check(runs_seen == seen + 1 && pass == 6'h3f,
-              $sformatf("start %0d cycles after release: %0d runs, pass %b", offset, runs_seen - seen, pass));
+              $sformatf("%s: %0d runs, pass %b", when, runs_seen - seen, pass));
         release_run++;
       end
       end_run;
@@ -452,6 +455,9 @@ module alcbiastree_tb;
             $sformatf("code %0d: TP %0.2f nA against RR near %0.2f nA", trim, tp_na, out_na[0]));
       ask_code(3'd7);
     end
+    between_edges;
+    trim = 5'd16;
+    cycles(25);
 
     all_open("idle at the end");
 
