@@ -17,6 +17,10 @@ FINISH_COUNTS = (
 )
 TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80"
 TYPICAL_VDD = 1.8
+FAST_COLD_LIBERTY = "sky130_fd_sc_hd__ff_n40C_1v95"
+FAST_HOT_LIBERTY = "sky130_fd_sc_hd__ff_100C_1v95"
+FAST_VDD = 1.95
+COLD_C, HOT_C, WARM_C = -40.0, 100.0, 70.0
 
 
 class ReportError(Exception):
@@ -137,25 +141,48 @@ def finish_violations(text):
     return total
 
 
-# IDLE POWER
-def idle_power(text):
-    if not re.search(rf"^liberty {TYPICAL_LIBERTY}\s*$", text, re.M):
-        raise ReportError(f"6_idle_power.rpt: not at {TYPICAL_LIBERTY}")
+# IDLE AND POWER-DOWN POWER
+def power_total(text, name, liberty):
+    """Internal, switching, leakage and total power of an OpenSTA report, in W."""
+    if not re.search(rf"^liberty {liberty}\s*$", text, re.M):
+        raise ReportError(f"{name}: not at {liberty}")
     if "Power (Watts)" not in text:
-        raise ReportError("6_idle_power.rpt: no power table")
-    row = single(r"^Total\s+(.*)$", text, "6_idle_power.rpt total")
+        raise ReportError(f"{name}: no power table")
+    row = single(r"^Total\s+(.*)$", text, f"{name} total")
     fields = row.split()
     if len(fields) != 5:
-        raise ReportError(f"6_idle_power.rpt: cannot read total row {row!r}")
-    internal, switching, leakage, total = (
-        number(field, "6_idle_power.rpt total") for field in fields[:4])
+        raise ReportError(f"{name}: cannot read total row {row!r}")
+    internal, switching, leakage, total = (number(field, f"{name} total") for field in fields[:4])
     if abs(internal + switching + leakage - total) > 0.01 * abs(total) + 1e-15:
-        raise ReportError("6_idle_power.rpt: total row does not add up")
+        raise ReportError(f"{name}: total row does not add up")
+    return internal, switching, leakage, total
+
+
+def idle_power(text):
+    internal, switching, leakage, total = power_total(text, "6_idle_power.rpt", TYPICAL_LIBERTY)
     return {
         "idle_leakage_nw": leakage * 1e9,
         "idle_clock_nw": (internal + switching) * 1e9,
         "idle_total_nw": total * 1e9,
         "idle_supply_na": total * 1e9 / TYPICAL_VDD,
+    }
+
+
+def down_power(cold_text, hot_text):
+    """Power-down leakage at both fast corners, and at 70 C on a line through
+    their logarithms, as subthreshold leakage grows exponentially with
+    temperature."""
+    cold = power_total(cold_text, "6_down_cold_power.rpt", FAST_COLD_LIBERTY)[2]
+    hot = power_total(hot_text, "6_down_hot_power.rpt", FAST_HOT_LIBERTY)[2]
+    if cold <= 0 or hot <= 0:
+        raise ReportError("power-down leakage is not positive")
+    if hot < cold:
+        raise ReportError("power-down leakage falls with temperature")
+    warm = cold * (hot / cold) ** ((WARM_C - COLD_C) / (HOT_C - COLD_C))
+    return {
+        "down_leakage_cold_na": cold * 1e9 / FAST_VDD,
+        "down_leakage_hot_na": hot * 1e9 / FAST_VDD,
+        "down_leakage_70c_na": warm * 1e9 / FAST_VDD,
     }
 
 
@@ -175,6 +202,8 @@ def main(arguments=None):
             + antenna_violations(route_log)
             + finish_violations(read(reports / "6_finish.rpt")))
         power = idle_power(read(reports / "6_idle_power.rpt"))
+        power.update(down_power(read(reports / "6_down_cold_power.rpt"),
+                                read(reports / "6_down_hot_power.rpt")))
     except ReportError as error:
         print(f"flow report: {error}", file=sys.stderr)
         return 1

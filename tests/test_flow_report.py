@@ -147,6 +147,38 @@ class IdlePower(unittest.TestCase):
             report.idle_power(case("power_not_adding.rpt"))
 
 
+class DownPower(unittest.TestCase):
+
+    def test_known_answer(self):
+        power = report.down_power(case("power_down_cold.rpt"), case("power_down_hot.rpt"))
+        self.assertAlmostEqual(power["down_leakage_cold_na"], 1.0, places=3)
+        self.assertAlmostEqual(power["down_leakage_hot_na"], 140.0, places=3)
+        self.assertAlmostEqual(power["down_leakage_70c_na"], 48.54, places=1)
+
+    def test_swapped_corners_fail(self):
+        with self.assertRaisesRegex(report.ReportError, "6_down_cold_power.rpt: not at"):
+            report.down_power(case("power_down_hot.rpt"), case("power_down_cold.rpt"))
+
+    def test_typical_corner_fails(self):
+        with self.assertRaisesRegex(report.ReportError, "not at"):
+            report.down_power(case("power_idle.rpt"), case("power_down_hot.rpt"))
+
+    def test_fast_corner_is_not_idle(self):
+        with self.assertRaisesRegex(report.ReportError, "6_idle_power.rpt: not at"):
+            report.idle_power(case("power_down_hot.rpt"))
+
+    def test_leakage_falling_with_temperature_fails(self):
+        cold = case("power_down_hot.rpt").replace(report.FAST_HOT_LIBERTY, report.FAST_COLD_LIBERTY)
+        hot = case("power_down_cold.rpt").replace(report.FAST_COLD_LIBERTY, report.FAST_HOT_LIBERTY)
+        with self.assertRaisesRegex(report.ReportError, "falls with temperature"):
+            report.down_power(cold, hot)
+
+    def test_garbled_total_fails(self):
+        garbled = case("power_garbled.rpt").replace(report.TYPICAL_LIBERTY, report.FAST_HOT_LIBERTY)
+        with self.assertRaises(report.ReportError):
+            report.down_power(case("power_down_cold.rpt"), garbled)
+
+
 class WorkFolder(unittest.TestCase):
 
     FILES = {
@@ -156,6 +188,8 @@ class WorkFolder(unittest.TestCase):
         "reports/5_route_drc.rpt": "drc_empty.rpt",
         "reports/6_finish.rpt": "finish_slew_and_hold.rpt",
         "reports/6_idle_power.rpt": "power_idle.rpt",
+        "reports/6_down_cold_power.rpt": "power_down_cold.rpt",
+        "reports/6_down_hot_power.rpt": "power_down_hot.rpt",
     }
 
     def run_reader(self, leave_out=None):
@@ -181,6 +215,13 @@ class WorkFolder(unittest.TestCase):
             "violations = 3",
         ])
         self.assertIn("idle_total_nw = 16", output.splitlines())
+        self.assertIn("down_leakage_hot_na = 140", output.splitlines())
+
+    def test_missing_power_down_report_fails(self):
+        status, output, errors = self.run_reader(leave_out="reports/6_down_hot_power.rpt")
+        self.assertEqual(status, 1)
+        self.assertEqual(output, "")
+        self.assertIn("6_down_hot_power.rpt", errors)
 
     def test_missing_report_fails(self):
         status, output, errors = self.run_reader(leave_out="reports/6_finish.rpt")
