@@ -82,13 +82,15 @@ device pleg p 4 8
 device pdet p 0.42 20
 device pinject p 0.42 4
 device pinv p 0.42 2
-device pbuf p 1 0.15
+device pbuf p 1 1
+device phold p 0.42 1
 device pswitch p 2 0.15
 device npair n 12 6
 device nself n 32 2
 device nleak n 0.42 16
 device ninv n 0.42 2
 device nbuf n 0.42 0.15
+device nhold n 0.42 1
 
 cellname create alc_core
 load alc_core
@@ -238,6 +240,7 @@ set chpb -12.0
 set chsu -12.8
 set chdet -13.6
 set chdetb -14.4
+set chpd -15.2
 set yn -16.8
 set yvss -21.745
 
@@ -289,18 +292,19 @@ via via2 [expr {$xt - 0.4}] $yvdd
 
 # Run detector, injector and ready buffer
 set xdet 84.0
-set xinject 101.0
+set xinjectswitch 97.5
+set xinject 102.5
 set xinv 109.0
 set xbuf 115.0
 set xswitch 166.0
 place pdet $xdet $yp
+place phold $xinjectswitch $yp
 place pinject $xinject $yp
 place pinv $xinv $yp
 place pbuf $xbuf $yp
 place pswitch $xswitch $yp
-gate_pads pbuf $xbuf $yp
 gate_pads pswitch $xswitch $yp
-foreach {name x} [list pdet $xdet pinject $xinject pinv $xinv pbuf $xbuf] {
+foreach {name x} [list pdet $xdet phold $xinjectswitch pinv $xinv pbuf $xbuf] {
     supply_tie $name $x $yp -1 $yvdd
 }
 gate_via pdet $xdet $yp -1
@@ -314,6 +318,13 @@ set xsu2 [strip pinject $xinject 1]
 via via1 $xsu2 $yp
 vwire m2 $xsu2 $yp $chsu
 via via2 $xsu2 $chsu
+
+# Injector source through its power-down switch
+rect m1 [expr {[strip phold $xinjectswitch 1] - 0.115}] [expr {$yp - 0.21}] \
+    [expr {[strip pinject $xinject -1] + 0.115}] [expr {$yp + 0.21}]
+gate_via phold $xinjectswitch $yp -1
+vwire m2 $xinjectswitch [expr {$yp - [g phold gy]}] $chpd
+via via2 $xinjectswitch $chpd
 
 # RR switch
 set xrri [strip_via pswitch $xswitch $yp -1]
@@ -366,7 +377,7 @@ vwire m2 $xbuf [expr {$yp - [g pbuf gy]}] [expr {$yn + [g nbuf gy]}]
 via via2 $xbuf $chdetb
 hwire m3 $chdetb $xdetb $xbuf
 set xrdy [strip_via pbuf $xbuf $yp 1]
-strip_via nbuf $xbuf $yn 1
+hwire m2 $yn [strip_via nbuf $xbuf $yn 1] $xrdy
 vwire m2 $xrdy $yp $yport
 port RDY m2 [expr {$xrdy - 0.13}] $yport [expr {$xrdy + 0.13}] [expr {$yport + 0.5}]
 
@@ -384,6 +395,58 @@ hwire m1 $yt [expr {$xswitch - 1.1}] $xswitch
 via via1 [expr {$xswitch - 1.0}] $yt
 vwire m2 [expr {$xswitch - 1.0}] $yt $yvss
 via via2 [expr {$xswitch - 1.0}] $yvss
+
+# POWER-DOWN HOLDS
+# The PD inverter, the PB and PC holds above and the DET and SU holds below
+# stand right of the ready buffer. PD crosses the channel on its own track.
+set xpdinv 123.0
+set xpbhold 128.0
+set xpchold 133.0
+set xdethold $xpbhold
+set xsuhold $xpchold
+set ypdb -6.5
+
+foreach x [list $xpdinv $xpbhold $xpchold] {
+    place phold $x $yp
+    supply_tie phold $x $yp -1 $yvdd
+}
+foreach x [list $xpdinv $xdethold $xsuhold] {
+    place nhold $x $yn
+    supply_tie nhold $x $yn -1 $yvss
+}
+
+# PD into the inverter, out to its port and along the channel
+gate_via phold $xpdinv $yp -1
+gate_via nhold $xpdinv $yn 1
+vwire m2 $xpdinv [expr {$yp - [g phold gy]}] $yport
+via via2 $xpdinv $chpd
+port PD m2 [expr {$xpdinv - 0.13}] $yport [expr {$xpdinv + 0.13}] [expr {$yport + 0.5}]
+foreach x [list $xdethold $xsuhold] {
+    gate_via nhold $x $yn 1
+    vwire m2 $x [expr {$yn + [g nhold gy]}] $chpd
+    via via2 $x $chpd
+}
+hwire m3 $chpd $xinjectswitch $xsuhold
+
+# PDB over the top of the row to the pfet holds
+set xpdb [strip phold $xpdinv 1]
+via via1 $xpdb $yn
+via via1 $xpdb $yp
+vwire m2 $xpdb $yn $ypdb
+via via1 $xpdb $ypdb
+hwire m1 $ypdb $xpdb [expr {$xpchold + 0.115}]
+foreach x [list $xpbhold $xpchold] {
+    vwire m1 $x [expr {$yp + [g phold gy]}] $ypdb
+}
+
+# Hold drains onto their nets
+foreach {name x y net} [list phold $xpbhold $yp $chpb phold $xpchold $yp $ypc \
+        nhold $xdethold $yn $chdet nhold $xsuhold $yn $chsu] {
+    set xd [strip $name $x 1]
+    via via1 $xd $y
+    vwire m2 $xd $y $net
+    via via2 $xd $net
+}
 
 # LOWER FLOOR
 # Degeneration, pair, self-cascodes and capacitor stand in one row on a
