@@ -48,7 +48,7 @@ XRX4 in4 ret4 0 alc_receiver
 XRX5 in5 ret5 0 alc_receiver
 
 .control
-save i(VIDD) i(VB0) i(VB1) i(VB2) i(VB3) i(VB4) i(VB5) v(pd) v(rdy) v(xcore.pb) v(xcore.pc) v(xcore.su) v(xcore.xstart.det) v(vdd)
+save i(VIDD) i(VB0) i(VB1) i(VB2) i(VB3) i(VB4) i(VB5) v(pd)
 tran 0.5u 2.1m uic
 set awake_from = 350u
 set awake_to = 400u
@@ -56,7 +56,6 @@ set asleep_from = 1300u
 set asleep_to = 1400u
 set final_from = 2050u
 set final_to = 2100u
-wrdata powerdown_waves.txt i(VIDD) i(VB0) i(VB3) v(pd) v(rdy) v(xcore.pb) v(xcore.pc) v(xcore.su) v(xcore.xstart.det)
 .endc
 .include benches/measure/powerdown.spice
 .end
