@@ -174,5 +174,41 @@ class Silicon(DeckMeasureCase):
         self.assertVoided("silicon_two_temperatures.sp")
 
 
+class PowerDown(DeckMeasureCase):
+    # PD is high from 100 us to 300 us, so release is at 300.005 us, in the middle of its fall.
+
+    def test_worst_leak_on_branch_2(self):
+        figures = self.figures("powerdown_worst_branch2.sp")
+        self.assertAlmostEqual(figures["supply_na"][0], 3.0, delta=0.01)
+        self.assertAlmostEqual(figures["branch_na"][0], 0.4, delta=0.001)
+        self.assertAlmostEqual(figures["release_us"][0], 89.995, delta=0.05)
+        self.assertAlmostEqual(figures["peak_pct"][0], 120.0, delta=0.05)
+
+    def test_worst_leak_backwards_on_branch_5(self):
+        figures = self.figures("powerdown_worst_branch5.sp")
+        self.assertAlmostEqual(figures["supply_na"][0], 1.2, delta=0.01)
+        self.assertAlmostEqual(figures["branch_na"][0], 0.3, delta=0.001)
+        self.assertAlmostEqual(figures["release_us"][0], 134.995, delta=0.05)
+        self.assertAlmostEqual(figures["peak_pct"][0], 115.0, delta=0.05)
+
+    def test_falling_into_band(self):
+        figures = self.figures("powerdown_settles_from_above.sp")
+        self.assertAlmostEqual(figures["release_us"][0], 119.995, delta=0.05)
+        self.assertAlmostEqual(figures["peak_pct"][0], 150.0, delta=0.05)
+
+    def test_branch_that_stays_off_fails_the_row(self):
+        figures = self.figures("powerdown_no_restart.sp")
+        self.assertAlmostEqual(figures["release_us"][0], 699.995, delta=0.05)
+
+    def test_missing_supply_ammeter_voids_run(self):
+        self.assertVoided("powerdown_missing_supply.sp")
+
+    def test_pd_never_high_voids_run(self):
+        self.assertVoided("powerdown_pd_low.sp")
+
+    def test_branch_off_before_power_down_voids_run(self):
+        self.assertVoided("powerdown_not_running.sp")
+
+
 if __name__ == "__main__":
     unittest.main()
