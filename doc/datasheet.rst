@@ -56,6 +56,9 @@ Pins
    * - VDD, VSS
      - supply
      - 1.62 V to 1.98 V
+   * - PD
+     - in
+     - Power-down, 1.8 V logic. High turns off the reference, the fan-out and the start-up, holds RDY low and leaves every branch under 0.5 nA. When it falls the core starts afresh, as at power-up
    * - OUT[5:0]
      - current out
      - Sourced branch currents, 250 nA, each to one receiver over its line

@@ -142,7 +142,7 @@ is obstruction. The sizes and pins below are read from the abstracts that
 
 | Cell | LEF size (um) | Pins |
 |---|---|---|
-| alc_core | 195.020 x 97.095 | VDD, VSS, RREN_B on met3; RREN, RDY, RR, OUT0..OUT5 on met2 |
+| alc_core | 195.020 x 97.095 | VDD, VSS, RREN_B on met3; PD, RREN, RDY, RR, OUT0..OUT5 on met2 |
 | alc_receiver | 172.360 x 10.980 | IN, VSS on met2; RET on met1 |
 | alc_mux | 47.500 x 17.440 | SEL0..SEL6, TPEN, CMPEN on met3; RET0..RET5, RR, TP, CMP on met2, every signal pin on the top edge; VDD, VSS on met1 straps along the cell |
 | alc_window | 60.340 x 150.040 | VDD, VSS on met3; EN, RR, CMP, ABOVE_LO, ABOVE_HI on met2 |
@@ -178,14 +178,14 @@ off. SIGNOFF OPEN means that every failing item is on the open list in
 | Block | File | Ports |
 |---|---|---|
 | alc_reference | spice/alc_reference.spice | VDD VSS PB PC SU |
-| alc_startup | spice/alc_startup.spice | VDD VSS PB SU RDY |
+| alc_startup | spice/alc_startup.spice | VDD VSS PD PB PC SU RDY |
 | alc_fanout | spice/alc_fanout.spice | VDD VSS PB PC RREN RREN_B OUT0..OUT5 RR |
-| alc_core | spice/alc_core.spice | VDD VSS RREN RREN_B RDY OUT0..OUT5 RR |
+| alc_core | spice/alc_core.spice | VDD VSS PD RREN RREN_B RDY OUT0..OUT5 RR |
 | alc_receiver | spice/alc_receiver.spice | IN RET VSS |
 | alc_mux | spice/alc_mux.spice | VDD VSS RET0..RET5 RR SEL0..SEL6 TPEN CMPEN TP CMP |
 | alc_window | spice/alc_window.spice | VDD VSS EN CMP RR ABOVE_LO ABOVE_HI |
 | alc_line | spice/alc_line.spice | A B VSS (estimated 1.5 mm met2 line) |
-| alcbiastree | spice/alcbiastree.spice | analog top: VDD VSS, logic-side pins, FAR0..5, IN0..5, TP |
+| alcbiastree | spice/alcbiastree.spice | analog top: VDD VSS PD, logic-side pins, FAR0..5, IN0..5, TP |
 | alc_selftest | rtl/alc_selftest.sv | clk rdy start msel[2:0] above_lo above_hi, pass[5:0] sel[6:0] tp_en cmp_en rr_en win_en |
 | alcbiastree (model) | model/alcbiastree.sv | real-valued vdd, clk start msel[2:0], branch held for fault studies; branch, test-pin and supply currents, rdy pass[5:0] and the mux and window controls |
 | alc_logic | spice/alc_logic.spice | d_cosim wrapper of alc_selftest with 5 ns bridges and sky130_fd_sc_hd buffers |
