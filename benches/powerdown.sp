@@ -47,6 +47,8 @@ XRX3 in3 ret3 0 alc_receiver
 XRX4 in4 ret4 0 alc_receiver
 XRX5 in5 ret5 0 alc_receiver
 
+* The run goes on for 700 us after release, longer than the release row allows, so that a core
+* which never starts again fails that row.
 .control
 save i(VIDD) i(VB0) i(VB1) i(VB2) i(VB3) i(VB4) i(VB5) v(pd)
 tran 0.5u 2.1m uic
