@@ -12,6 +12,10 @@ RMSEL2 msel msel2 1k
 
 .include benches/common/top_fixture.spice
 
+* POWER-DOWN PIN
+* Tied low by one of the chip's cells, fed ahead of the IP's ammeter VIDD.
+XPDTIE 0 0 vsup vsup pd_high pd sky130_fd_sc_hd__conb_1
+
 * FAULT ON BRANCH 2
 * A second, bench-only core tracks the corner. Its branch 0 is mirrored down
 * to about 31% by length and added into IN2 by a pfet mirror.

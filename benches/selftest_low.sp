@@ -12,6 +12,10 @@ RMSEL2 msel msel2 1k
 
 .include benches/common/top_fixture.spice
 
+* POWER-DOWN PIN
+* Tied low by one of the chip's cells, fed ahead of the IP's ammeter VIDD.
+XPDTIE 0 0 vsup vsup pd_high pd sky130_fd_sc_hd__conb_1
+
 * FAULT ON BRANCH 2
 * A self-cascoded pair of about 0.45 times the local diode, scaled by length
 * since narrow nfets do not scale by width here, takes about 31% of the

@@ -14,6 +14,10 @@ RMSEL2 mselsource2 msel2 1k
 
 .include benches/common/top_fixture.spice
 
+* POWER-DOWN PIN
+* Tied low by one of the chip's cells, fed ahead of the IP's ammeter VIDD.
+XPDTIE 0 0 vsup vsup pd_high pd sky130_fd_sc_hd__conb_1
+
 * KLU factors this matrix of about 3500 equations faster than the default solver, with the same
 * figures. Code 0 is served about 54 us after its msel edge, so its window opens while TP still
 * settles, and the 0.2 us step limit is kept for it.

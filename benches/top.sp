@@ -12,6 +12,10 @@ RMSEL2 msel msel2 1k
 
 .include benches/common/top_fixture.spice
 
+* POWER-DOWN PIN
+* Tied low by one of the chip's cells, fed ahead of the IP's ammeter VIDD.
+XPDTIE 0 0 vsup vsup pd_high pd sky130_fd_sc_hd__conb_1
+
 * KLU factors this matrix of about 3500 equations faster than the default solver, with the same
 * figures. Keep the 0.2 us step limit, since the 2 us windows of dip.spice read up to 0.15% higher
 * at ff_hot with 0.5 us steps.

@@ -12,6 +12,10 @@ RMSEL2 msel msel2 1k
 
 .include benches/common/top_fixture.spice
 
+* POWER-DOWN PIN
+* Tied low by one of the chip's cells, fed ahead of the IP's ammeter VIDD.
+XPDTIE 0 0 vsup vsup pd_high pd sky130_fd_sc_hd__conb_1
+
 .control
 tran 0.2u 1.2m uic
 set pass_time = 1.19m

@@ -1,6 +1,7 @@
 * WHOLE CIRCUIT WITH THE SEQUENCER
-* The deck that includes this gives the start and msel pin sources
-* (start, msel0, msel1, msel2 through their own source resistance).
+* The deck that includes this gives the start, msel and PD pin sources
+* (start, msel0, msel1, msel2 and pd through their own source resistance),
+* and VSUP, the chip's supply ahead of the IP's ammeter VIDD, for PD's driver.
 .include spice/alc_logic.spice
 .include spice/alcbiastree.spice
 
@@ -17,10 +18,6 @@ XLOGIC vdd 0 clk start msel0 msel1 msel2 rdy pd above_lo above_hi pass0 pass1 pa
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen rren rren_b wen alc_logic
 XTOP vdd 0 pd rren rren_b wen sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen rdy above_lo above_hi
 + far0 far1 far2 far3 far4 far5 in0 in1 in2 in3 in4 in5 tp alcbiastree
-
-* POWER-DOWN PIN
-* Tied low by one of the chip's cells, fed ahead of the IP's ammeter VIDD.
-XPDTIE 0 0 vsup vsup pd_high pd sky130_fd_sc_hd__conb_1
 
 * BRANCH AMMETERS AT THE CONSUMERS
 VB0 far0 in0 0
