@@ -7,7 +7,8 @@ cards and Liberty files and simulated nothing. A second reading of the plan
 later added three cases (R1 to R3 below), and the first chip-to-chip mismatch
 run a fourth (R4). Population runs of the first drawn design added a fifth
 (R5), the review of the temperature-flat reference added findings 11,
-12 and 16, and sampling the window's spread at every corner a sixth (R6).
+12 and 16, sampling the window's spread at every corner a sixth (R6), and
+the review of power-down and trim findings 13 to 15.
 Every finding is listed with the failing case, its severity, what we did
 about it, and the bench or run that covers it. Rows named here are rows of
 ``signoff/alcbiastree.toml`` or of the locked limits it includes.
@@ -196,6 +197,31 @@ about it, and the bench or run that covers it. Rows named here are rows of
        junction stalls ngspice (doc/failures note); res_iso_pw has the same
        junction model.
      - mismatch bench, row silicon_population at every corner
+   * - 14
+     - Power-down with the detector node DET held at VSS turns the
+       injector fully on: with SU free the reference latches (961 nA a
+       branch at ff_hot), and with SU clamped microamps flow into the clamp.
+     - serious
+     - A pfet in series with the injector's source opens in power-down and
+       closes at release while DET is still low, so the release is a fresh
+       start-up. PB and PC are held at VDD, SU and DET at VSS, all by W 0.42
+       L 1 devices with PD inverted inside the core.
+     - powerdown bench at every corner, rows pd_supply, pd_branch, pd_release
+       and pd_release_peak; planted fault pd_det_not_discharged (DET left
+       undischarged, caught by pd_release); pd_selftest bench, rows
+       pd_during_selftest and pd_selftest_rerun
+   * - 15
+     - Parts that stay powered in power-down: the RDY driver's W 1 L 0.15
+       pfet holds the supply off and leaks about 3 nA at ff_hot, and the
+       sequencer's flops in reset leak about 100 to 190 nA at ff and 70 C by
+       the Liberty files.
+     - serious
+     - The RDY driver's pfet is lengthened to L 1. pd_supply holds the
+       analog transistors alone to 5 nA. The sequencer's leakage is stated
+       apart in the datasheet, from the flow's power report at the kit's
+       two fast Liberty corners and interpolated to 70 C.
+     - powerdown bench, row pd_supply at every corner; flow bench's
+       down_leakage figures
    * - 16
      - CI time. top and testpin took 4109 and 3886 CPU-s of a 1343 s spec
        check, and the next steps add benches.
