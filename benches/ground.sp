@@ -13,8 +13,9 @@ RSHIFT shift gnd0 1
 .include spice/alc_line.spice
 .include spice/alc_receiver.spice
 
-XCORE vdd 0 rren rren_b rdy out0 out1 out2 out3 out4 out5 rr alc_core
+XCORE vdd 0 trimlo trimlo trimlo trimlo trimhi rren rren_b rdy out0 out1 out2 out3 out4 out5 rr alc_core
 XTIE 0 0 vdd vdd rren_b rren sky130_fd_sc_hd__conb_1
+XTRIMTIE 0 0 vdd vdd trimhi trimlo sky130_fd_sc_hd__conb_1
 XRDY rdy 0 0 vdd vdd rdy_logic sky130_fd_sc_hd__buf_2
 CRDY rdy_logic 0 5f
 

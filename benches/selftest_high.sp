@@ -15,8 +15,9 @@ RMSEL2 msel msel2 1k
 * FAULT ON BRANCH 2
 * A second, bench-only core tracks the corner. Its branch 0 is mirrored down
 * to about 31% by length and added into IN2 by a pfet mirror.
-XCORE2 vsup 0 rren2 rren2_b rdy2 extra0 extra1 extra1 extra1 extra1 extra1 rr2 alc_core
+XCORE2 vsup 0 trimlo2 trimlo2 trimlo2 trimlo2 trimhi2 rren2 rren2_b rdy2 extra0 extra1 extra1 extra1 extra1 extra1 rr2 alc_core
 XTIE2 0 0 vsup vsup rren2_b rren2 sky130_fd_sc_hd__conb_1
+XTRIMTIE2 0 0 vsup vsup trimhi2 trimlo2 sky130_fd_sc_hd__conb_1
 XRDY2 rdy2 0 0 vsup vsup rdy2_logic sky130_fd_sc_hd__buf_2
 XSPARE extra1 extra1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XADDDIODE extra0 addreplica 0 alc_receiver

@@ -15,7 +15,7 @@ RCLK clksrc clk 1k
 
 XLOGIC vdd 0 clk start msel0 msel1 msel2 rdy above_lo above_hi pass0 pass1 pass2 pass3 pass4 pass5
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen rren rren_b wen alc_logic
-XTOP vdd 0 rren rren_b wen sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen rdy above_lo above_hi
+XTOP vdd 0 trimlo trimlo trimlo trimlo trimhi rren rren_b wen sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen rdy above_lo above_hi
 + far0 far1 far2 far3 far4 far5 in0 in1 in2 in3 in4 in5 tp alcbiastree
 
 * BRANCH AMMETERS AT THE CONSUMERS
@@ -25,6 +25,10 @@ VB2 far2 in2 0
 VB3 far3 in3 0
 VB4 far4 in4 0
 VB5 far5 in5 0
+
+* TRIM FROM THE CHIP'S FUSES, UNTRIMMED CODE 16
+* Fed ahead of VIDD like the chip's other cells.
+XTRIMTIE 0 0 vsup vsup trimhi trimlo sky130_fd_sc_hd__conb_1
 
 * PASS BITS INTO THE CHIP'S LOGIC
 * The chip's own cells and the OTA below are fed ahead of the IP's ammeter VIDD.

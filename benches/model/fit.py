@@ -111,7 +111,8 @@ def deck_head(title, top):
     ])
 
 
-TOP_INSTANCE = """XTOP vdd 0 {rren} {rren_b} {wen} {sel0} {sel1} {sel2} {sel3} {sel4} {sel5} {sel6} {tpen} {cmpen}
+TOP_INSTANCE = """XTRIMTIE 0 0 vdd vdd trimhi trimlo sky130_fd_sc_hd__conb_1
+XTOP vdd 0 trimlo trimlo trimlo trimlo trimhi {rren} {rren_b} {wen} {sel0} {sel1} {sel2} {sel3} {sel4} {sel5} {sel6} {tpen} {cmpen}
 + rdy above_lo above_hi far0 far1 far2 far3 far4 far5 in0 in1 in2 in3 in4 in5 tp alcbiastree
 VB0 far0 in0 0
 VB1 far1 in1 0
