@@ -89,6 +89,9 @@ device nself n 32 2
 device nleak n 0.42 16
 device ninv n 0.42 2
 device nbuf n 0.42 0.15
+device nunit n 8 6
+device nsw n 1 0.5
+device psw p 1 0.5
 
 cellname create alc_core
 load alc_core
@@ -180,12 +183,14 @@ for {set group 0} {$group < 7} {incr group} {
     vwire m2 $x [expr {$yfan - 0.3}] [expr {$top + 0.7}]
 }
 
-# PB DIODE AND MIRROR LEG
-# Four rows of two strings of four units: a diode string and a leg string,
-# swapped from row to row, so both share one centroid. Each string runs from
-# VDD at a dummy column inward to the centre boundary.
+# LOOP DIODE, FAN-OUT DIODE AND MIRROR LEG
+# Four rows of two strings of four units, each running from VDD at a dummy
+# column inward to the centre boundary. The leg's four strings, the loop
+# diode's two (PL) and the fan-out diode's two (PB) each have their
+# centroid in the middle. PB's strings are the left one of row 0 and the
+# right one of row 3, so those rows' gate lines are split at the centre.
 set xleg [expr {-0.5 * $pitch}]
-set legrows {diode leg leg diode}
+set legrows {diode diode leg leg}
 for {set row 0} {$row < 4} {incr row} {
     set y [expr {$row * [g punit ry] * 2}]
     for {set column 0} {$column < 10} {incr column} {
@@ -201,10 +206,19 @@ for {set row 0} {$row < 4} {incr row} {
     foreach column {1 2 3 5 6 7} {
         jumper punit [expr {$xleg + ($column + 0.5) * $pitch}] $y
     }
-    gate_line punit $y [expr {$xleg + $pitch}] [expr {$xleg + 8 * $pitch}]
-    foreach x [list $pitch [expr {7 * $pitch}]] {
-        via via1 $x [expr {$y + [g punit gy]}]
+    set gy [expr {$y + [g punit gy]}]
+    set xcentre [expr {$xleg + 4.5 * $pitch}]
+    if {$row == 0 || $row == 3} {
+        hwire m1 $gy [expr {$xleg + $pitch - [g punit gx]}] [expr {$xcentre - 0.3}]
+        hwire m1 $gy [expr {$xcentre + 0.3}] [expr {$xleg + 8 * $pitch + [g punit gx]}]
+    } else {
+        gate_line punit $y [expr {$xleg + $pitch}] [expr {$xleg + 8 * $pitch}]
     }
+    # PB straps at pitch and 7 pitch, PL straps at 2 and 6 pitch
+    if {$row == 0} {via via1 $pitch $gy}
+    if {$row == 3} {via via1 [expr {7 * $pitch}] $gy}
+    if {$row != 0} {via via1 [expr {2 * $pitch}] $gy}
+    if {$row != 3} {via via1 [expr {6 * $pitch}] $gy}
 
     # Centre boundary: the diode string ends on PB, the leg on NP3
     set xcentre [expr {$xleg + 4.5 * $pitch}]
@@ -227,6 +241,10 @@ foreach x [list 0 [expr {8 * $pitch}] $pitch [expr {7 * $pitch}]] {
 foreach x [list $pitch [expr {7 * $pitch}]] {
     vwire m2 $x $ybottom [expr {$yfan + 4 * $rowpitch + [g punit gy]}]
 }
+set chpl -11.2
+vwire m2 [expr {2 * $pitch}] $chpl [expr {$yleg + [g punit gy]}]
+via via2 [expr {2 * $pitch}] $chpl
+vwire m2 [expr {6 * $pitch}] [g punit gy] [expr {2 * 2 * [g punit ry] + [g punit gy]}]
 
 # BIAS AND START-UP PFETS
 # One row under the diode and leg, inside the same well. The channel below
@@ -587,14 +605,17 @@ set xselfend [expr {$xself + 10 * $selfpitch}]
 stack $xselfend [expr {$yself + [g nself gy]}] 1 3
 vwire m3 $xselfend $yvss $yrail
 
+# XN2UA, C, F and H (1, 3, 7, 9) drain to PL above PB's bus, the others
+# to PB.
 set ynx1 [expr {$ypair + $xnx1}]
 set ynx2 [expr {$ypair + $xnx2}]
 set ypb [expr {$yself + 13.0}]
+set ypl [expr {$yself + 14.6}]
 foreach k {1 2 3 4 6 7 8 9} {
     set x [expr {$xself + $k * $selfpitch}]
     set sside [expr {($k == 1 || $k == 3 || $k == 6 || $k == 8) ? 1 : -1}]
     via via1 [strip nself $x $sside] $ynx2
-    via via1 [strip nself $x [expr {-$sside}]] $ypb
+    via via1 [strip nself $x [expr {-$sside}]] [expr {$k in {1 3 7 9} ? $ypl : $ypb}]
 }
 set xn1u [expr {$xself + 5 * $selfpitch}]
 via via1 [strip nself $xn1u -1] $ynx1
@@ -609,13 +630,171 @@ foreach y [list $ynx1 $ynx2] {
 hwire m2 $ynx1 $xself [strip nself $xn1u -1]
 hwire m2 $ynx2 $xself [expr {$xself + 9 * $selfpitch + 1.3}]
 hwire m2 $ypb [expr {$xself + $selfpitch - 1.3}] [expr {$xself + 9 * $selfpitch + 1.3}]
+set xplrise [strip nself [expr {$xself + $selfpitch}] -1]
+hwire m2 $ypl $xplrise [strip nself [expr {$xself + 9 * $selfpitch}] 1]
+vwire m2 $xplrise $ypl $chpl
+via via2 $xplrise $chpl
+
+# PB rises across PL's bus on metal3
 set xpbrise 140.0
-vwire m2 $xpbrise $ypb $chpb
+vwire m2 $xpbrise $ypb [expr {$ypl - 0.6}]
+via via2 $xpbrise [expr {$ypl - 0.6}]
+vwire m3 $xpbrise [expr {$ypl - 0.6}] [expr {$ypl + 0.6}]
+via via2 $xpbrise [expr {$ypl + 0.6}]
+vwire m2 $xpbrise [expr {$ypl + 0.6}] $chpb
 via via2 $xpbrise $chpb
 set xsurise [expr {$xself + 6 * $selfpitch}]
 gate_via nself $xsurise $yself
 vwire m2 $xsurise [expr {$yself + [g nself gy]}] $chsu
 via via2 $xsurise $chsu
+
+# TRIM
+# A column right of the core. Nine rows of four equal units over a band of
+# switches: bit 4 in rows 0, 2, 5 and 7, bit 3 in rows 1 and 6, bit 2 in
+# row 3, bits 0 and 1 in row 4, and the copy's three lower devices in row 8.
+# Each row has a metal2 source line (NY, or NR for row 8) below its centre
+# and a drain line above, a metal3 collector a bit joins its rows' drain
+# lines down to its switches, and metal4 joins the NY lines.
+set xtrim 179.3
+set ytrim -48.5
+set unitpitch [expr {2 * [g nunit rx]}]
+set unitrow [expr {2 * [g nunit ry]}]
+proc unitx {column} {
+    return [expr {$::xtrim + [g nunit rx] + $column * $::unitpitch}]
+}
+proc unity {row} {
+    return [expr {$::ytrim + [g nunit ry] + $row * $::unitrow}]
+}
+set trimrows {
+    {4 4 4 4} {3 3 3 3} {4 4 4 4} {2 2 2 2} {0 1 1 d}
+    {4 4 4 4} {3 3 3 3} {4 4 4 4} {l l l d}
+}
+set xsu [expr {$xtrim + 0.7}]
+set xny [expr {[unitx 0] + 2.0}]
+set yswitch -54.8
+set ypswitch -51.0
+proc collector {bit} {
+    return [expr {181.615 + 5.79 * $bit}]
+}
+
+for {set row 0} {$row < 9} {incr row} {
+    set y [unity $row]
+    set roles [lindex $trimrows $row]
+    set last 3
+    for {set column 0} {$column < 4} {incr column} {
+        set x [unitx $column]
+        place nunit $x $y
+        if {[lindex $roles $column] eq "d"} {
+            dummy nunit $x $y 1
+            set last [expr {$column - 1}]
+        } else {
+            via via1 [strip nunit $x -1] [expr {$y - 2}]
+            via via1 [strip nunit $x 1] [expr {$y + 2}]
+        }
+    }
+
+    # Gates to SU, sources to NY
+    hwire m1 [expr {$y + [g nunit gy]}] [expr {$xsu - 0.2}] [expr {[unitx $last] + [g nunit gx]}]
+    stack $xsu [expr {$y + [g nunit gy]}] 1 3
+    hwire m2 [expr {$y - 2}] [expr {[strip nunit [unitx 0] -1] - 0.2}] [expr {[strip nunit [unitx $last] -1] + 0.2}] 0.5
+    rect m3 [expr {$xny - 0.25}] [expr {$y - 2.25}] [expr {$xny + 0.25}] [expr {$y - 1.75}]
+    stack $xny [expr {$y - 2}] 2 4
+
+    # Drains
+    set right0 [strip nunit [unitx 0] 1]
+    if {$row == 4} {
+        hwire m2 [expr {$y + 2}] [expr {[collector 0] - 0.2}] [expr {$right0 + 0.2}] 0.5
+        hwire m2 [expr {$y + 2}] [expr {[collector 1] - 0.2}] [expr {[strip nunit [unitx 2] 1] + 0.2}] 0.5
+        via via2 [collector 0] [expr {$y + 2}]
+        via via2 [collector 1] [expr {$y + 2}]
+    } else {
+        hwire m2 [expr {$y + 2}] [expr {$right0 - 0.2}] [expr {[strip nunit [unitx $last] 1] + 0.2}] 0.5
+        if {$row < 8} {via via2 [collector [lindex $roles 0]] [expr {$y + 2}]}
+    }
+}
+vwire m3 $xsu [expr {[unity 0] + [g nunit gy]}] [expr {[unity 8] + [g nunit gy]}]
+vwire m4 $xny [expr {[unity 0] - 2}] [expr {[unity 8] - 2}]
+foreach {bit highest} {0 4 1 4 2 3 3 6 4 7} {
+    vwire m3 [collector $bit] [expr {$ypswitch - 1.9}] [expr {[unity $highest] + 2}]
+}
+
+# Rings of the lower rows to VSS
+# Clear of the capacitor's wide metal3 plate
+set xvss 177.95
+vwire m3 $xvss [expr {$yswitch - [g nsw ry] - 0.2}] [expr {$yvss + 0.2}]
+for {set row 0} {$row < 3} {incr row} {
+    set y [unity $row]
+    mcon $xtrim $y 0.17 0.5
+    hwire m1 $y [expr {$xvss - 0.2}] [expr {$xtrim + 0.15}]
+    stack $xvss $y 1 3
+}
+
+# NR from Rx on metal4, over the core to row 8's source line
+set ynrline [expr {[unity 8] + 2}]
+via via3 [rxsegment 2] $ynr
+vwire m4 [rxsegment 2] $ynr [expr {$ynrline + 0.2}]
+hwire m4 $ynrline [expr {[rxsegment 2] - 0.2}] [expr {[strip nunit [unitx 0] 1] + 0.8}]
+stack [expr {[strip nunit [unitx 0] 1] + 0.8}] $ynrline 2 4
+rect m3 [expr {[strip nunit [unitx 0] 1] + 0.55}] [expr {$ynrline - 0.25}] [expr {[strip nunit [unitx 0] 1] + 1.05}] [expr {$ynrline + 0.25}]
+
+# SWITCHES
+# One nfet to PB and one pfet to PX a bit, under its collector, both on the
+# bit's pin, and the nfet diode that holds PX.
+set nwellbottom [expr {$ypswitch - [g psw ry] - 0.27}]
+set nwelltop [expr {$ypswitch + [g psw ry] + 0.27}]
+for {set bit 0} {$bit < 5} {incr bit} {
+    set x [expr {[collector $bit] - [g nsw sd]}]
+    place nsw $x $yswitch
+    place psw $x $ypswitch
+    rect nwell [expr {$x - [g psw rx] - 0.27}] $nwellbottom [expr {$x + [g psw rx] + 0.27}] $nwelltop
+
+    # Gate: pin below, the pfet's gate above
+    gate_via nsw $x $yswitch -1
+    vwire m2 $x [expr {$yswitch - [g nsw gy]}] $ybase
+    port TRIM$bit m2 [expr {$x - 0.13}] $ybase [expr {$x + 0.13}] [expr {$ybase + 0.5}]
+    vwire m1 $x [expr {$yswitch + [g nsw gy] - 0.115}] [expr {$ypswitch - [g psw gy] + 0.115}]
+
+    # NB: both right strips, and the collector
+    via via1 [collector $bit] $yswitch
+    via via1 [collector $bit] $ypswitch
+    vwire m2 [collector $bit] $yswitch $ypswitch
+    via via2 [collector $bit] [expr {$ypswitch - 1.9}]
+
+    # PB on the nfet's left strip, PX on the pfet's
+    stack [strip nsw $x -1] $yswitch 1 3
+    stack [strip psw $x -1] $ypswitch 1 4
+    rect m3 [expr {[strip psw $x -1] - 0.25}] [expr {$ypswitch - 0.25}] [expr {[strip psw $x -1] + 0.25}] [expr {$ypswitch + 0.25}]
+
+    # Rings: nfet to VSS below, pfet to VDD above
+    mcon [expr {$x - 0.5}] [expr {$yswitch - [g nsw ry]}] 0.17 0.17
+    mcon [expr {$x - 0.5}] [expr {$ypswitch + [g psw ry]}] 0.17 0.17
+    via via1 [expr {$x - 0.5}] [expr {$ypswitch + [g psw ry]}]
+}
+set xpx 208.0
+place nsw $xpx $yswitch
+diode_strap nsw $xpx $yswitch 1
+mcon [expr {$xpx - 0.5}] [expr {$yswitch - [g nsw ry]}] 0.17 0.17
+set xpxnode [strip nsw $xpx -1]
+stack $xpxnode $yswitch 1 4
+rect m3 [expr {$xpxnode - 0.25}] [expr {$yswitch - 0.25}] [expr {$xpxnode + 0.25}] [expr {$yswitch + 0.25}]
+vwire m4 $xpxnode $yswitch $ypswitch
+hwire m4 $ypswitch [expr {[strip psw [expr {[collector 0] - [g nsw sd]}] -1] - 0.2}] [expr {$xpxnode + 0.2}]
+set xpb 178.9
+vwire m2 $xpb $yswitch $chpb
+via via2 $xpb $chpb
+via via2 $xpb $yswitch
+hwire m3 $yswitch [expr {$xpb - 0.2}] [expr {[strip nsw [expr {[collector 4] - [g nsw sd]}] -1] + 0.2}]
+hwire m1 [expr {$yswitch - [g nsw ry]}] [expr {$xvss - 0.2}] [expr {$xpx + 0.2}]
+stack $xvss [expr {$yswitch - [g nsw ry]}] 1 3
+
+# VDD down the right edge to PX's diode and the pfets' rings
+set xvdd 210.5
+hwire m3 [expr {$top + 1}] $xcvdd [expr {$xvdd + 0.5}] 1.6
+vwire m3 $xvdd $yswitch [expr {$top + 1}]
+stack $xvdd $yswitch 1 3
+hwire m1 $yswitch [expr {[strip nsw $xpx 1] - 0.1}] [expr {$xvdd + 0.2}]
+via via2 $xvdd [expr {$ypswitch + [g psw ry]}]
+hwire m2 [expr {$ypswitch + [g psw ry]}] [expr {[collector 0] - 1.0}] [expr {$xvdd + 0.2}]
 
 # SUPPLY RAIL AND PORTS
 hwire m3 $yrail -17.3 [expr {$xcap - 4.0}] 1.0
@@ -629,10 +808,11 @@ for {set group 0} {$group < 6} {incr group} {
 # CHANNEL
 vwire m2 $pitch -4 $chpb
 via via2 $pitch $chpb
-hwire m3 $chpb $pitch $xpbrise
-hwire m3 $chsu $xsu3 $xsurise
+hwire m3 $chpl [expr {2 * $pitch}] $xplrise
+hwire m3 $chpb $pitch 178.9
+hwire m3 $chsu $xsu3 180.0
 hwire m3 $chdet $xdetnet $xcap
-hwire m3 $yvss [expr {$xleak - [g nleak rx] - 0.4}] [expr {$xswitch - 1.0}]
+hwire m3 $yvss [expr {$xleak - [g nleak rx] - 0.4}] [expr {$xvss + 0.19}]
 
 # OUTPUT
 file mkdir build/layout

@@ -1,4 +1,4 @@
-.subckt alc_reference VDD VSS PB PC SU NR
+.subckt alc_reference VDD VSS PB PC SU NY
 
 * NFET PAIR, K = 8
 * Both devices sit in weak inversion at 50 nA, so the resistor sees
@@ -31,6 +31,16 @@ XN2UE PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.
 XN2UF PL SU NX2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XN2UG PB SU NX2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XN2UH PL SU NX2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* COPY FOR THE TRIM
+* Three devices of XN2's length on its gate and degeneration node carry
+* 1/4 of the wide side's current to the trim (alc_trim) at NY, 24 um of
+* width against XN2's 96. Like XN2 they are held by R while the start-up
+* drives SU, so PB does not outrun the loop at power-up. They are the trim
+* units' own device, so the copy and its units share one grid.
+XL1 NY SU NR VSS sky130_fd_pr__nfet_01v8 W=8 L=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same length and model bin as XN2
+XL2 NY SU NR VSS sky130_fd_pr__nfet_01v8 W=8 L=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XL3 NY SU NR VSS sky130_fd_pr__nfet_01v8 W=8 L=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DEGENERATION
 * res_xhigh_po falls by 2.47e-3/K at tt and res_generic_po rises by
