@@ -8,8 +8,7 @@ RSUP vsup vdd 2
 * Small-signal probe on consumer 0, no DC current
 IPROBE 0 in0 DC 0 AC 1
 
-* Start the operating point from the running state, not the zero-current one
-.nodeset v(xcore.su)=0.6 v(xcore.pb)=0.75
+.include benches/common/core_nodeset.spice
 
 .control
 let temps = vector(3)
@@ -25,6 +24,13 @@ while index < 3
   let celsius = temps[index]
   option temp=$&celsius
   op
+  * Gmin stepping can land on a false point of the poly resistors; source stepping alone then finds
+  * the running one.
+  if op.v(xcore.xref.nc0) < -0.1 | op.v(xcore.xref.nr) > v(vdd) | op.i(VB0) < 25n
+    echo operating point refused, again without gmin stepping
+    option gminsteps=0
+    op
+  end
   let branch[index] = op.i(VB0)
   let across_rx[index] = op.v(xcore.xref.nr) - op.v(xcore.xref.nc0)
   let across_rc[index] = op.v(xcore.xref.nc0)

@@ -6,20 +6,16 @@ RSUP vsup vdd 2
 .csparam supply_v = {vdd}
 .include benches/common/core_fixture.spice
 
-* Start the operating point from the running state, not the zero-current one
-.nodeset v(xcore.su)=0.6 v(xcore.pb)=0.75
+.include benches/common/core_nodeset.spice
 
 * Simulation temperature as a voltage, on its own node
 BTEMP tempnode 0 V=temper
 RTEMP tempnode 0 1G
 
-.control
-
 * OPERATING POINT
 * The branches still creep by a few % after 200 us from power-up at ss_cold and take milliseconds
 * to settle, so the figures come from the operating point.
-op
-.endc
+.include benches/measure/robust_op.spice
 .include benches/measure/operating_point.spice
 
 .control

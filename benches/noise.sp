@@ -6,9 +6,8 @@ RSUP vsup vdd 2
 .csparam supply_v = {vdd}
 .include benches/common/core_fixture.spice
 
-* Start the operating point from the running state, not the zero-current one. From the zero
-* start, Newton drives res_xhigh_po's expression out of range at ss_cold.
-.nodeset v(xcore.su)=0.6 v(xcore.pb)=0.75
+* From the zero start, Newton drives res_xhigh_po's expression out of range at ss_cold.
+.include benches/common/core_nodeset.spice
 
 * PROBES
 * Branch 0's ammeter current as a voltage, 1 V per A, and the simulation temperature as a voltage.
@@ -28,10 +27,10 @@ VCAL cal 0 0
 XCAL1 cal cal1 0 sky130_fd_pr__res_xhigh_po w=0.35 l=23.15
 XCAL2 cal1 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=23.15
 
-.control
-
 * OPERATING POINT
-op
+.include benches/measure/robust_op.spice
+
+.control
 let branch_na = i(VB0)*1e9
 let kelvin = v(tempnode) + 273.15
 print branch_na kelvin

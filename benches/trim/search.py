@@ -93,7 +93,7 @@ XRX5 in5 ret5 0 alc_receiver
 """
 
 
-def deck(title, vdd):
+def deck(title, vdd, options=""):
     drivers = []
     for bit in range(5):
         drivers += [f"VCODE{bit} code{bit}_source 0 {pwl(bit_points(bit, vdd))}",
@@ -108,8 +108,8 @@ def deck(title, vdd):
         FIXTURE.format(vdd=number(vdd)),
         *drivers,
         "",
-        "* Start from the running state, not the zero-current one",
-        ".nodeset v(xcore.su)=0.6 v(xcore.pb)=0.75",
+        f'.include "{ROOT / "benches" / "common" / "core_nodeset.spice"}"',
+        options,
         "",
         ".control",
         "set num_threads=1",
@@ -219,8 +219,15 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
 
-    log = simulate(folder, deck(f"alcbiastree trim search at {corner}, seed {seed}: branch 0 at every code", vdd))
-    operating_point(log, vdd)
+    title = f"alcbiastree trim search at {corner}, seed {seed}: branch 0 at every code"
+    try:
+        operating_point(simulate(folder, deck(title, vdd)), vdd)
+    except MeasureError as error:
+        # Gmin stepping can still land on the false point, or overflow in res_xhigh_po's
+        # expression; source stepping alone then finds the running one. The transient starts
+        # from this operating point.
+        print(f"first run refused ({error}); again without gmin stepping")
+        operating_point(simulate(folder, deck(title, vdd, ".option gminsteps=0")), vdd)
     table = measure.read_table(folder / "run.txt")
     currents = code_currents(table, windows())
     code, error = nearest(currents)
