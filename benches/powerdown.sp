@@ -21,8 +21,9 @@ XPDBUF pd_logic 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_2
 .include spice/alc_line.spice
 .include spice/alc_receiver.spice
 
-XCORE vdd_core 0 pd rren rren_b rdy out0 out1 out2 out3 out4 out5 rr alc_core
+XCORE vdd_core 0 pd trimlo trimlo trimlo trimlo trimhi rren rren_b rdy out0 out1 out2 out3 out4 out5 rr alc_core
 XTIE 0 0 vlogic vlogic rren_b rren sky130_fd_sc_hd__conb_1
+XTRIMTIE 0 0 vlogic vlogic trimhi trimlo sky130_fd_sc_hd__conb_1
 XRDY rdy 0 0 vlogic vlogic rdy_logic sky130_fd_sc_hd__buf_2
 CRDY rdy_logic 0 5f
 
