@@ -417,9 +417,10 @@ via via2 [expr {$xswitch - 1.0}] $yvss
 # POWER-DOWN HOLDS
 # The PD inverter, the PB and PC holds above and the DET and SU holds below
 # stand right of the ready buffer. PD crosses the channel on its own track.
+# The third column stands right of PL's riser from the self-cascodes (x 131.2).
 set xpdinv 123.0
 set xpbhold 128.0
-set xpchold 133.0
+set xpchold 134.5
 set xdethold $xpbhold
 set xsuhold $xpchold
 set ypdb -6.5
