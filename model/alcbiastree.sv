@@ -51,7 +51,8 @@ module alcbiastree #(
   real window_tau_us;     // settling of the observed current at the comparator
   real supply_na;
   real pd_tau_us;         // decay of every current in power-down
-  real trim_gain [32];    // every current against its value at code 16
+  real trim_step;         // a in g = 1 + a (TRIM - 16) + b (TRIM - 16)^2
+  real trim_bow;          // b
 
   initial begin
     real value;
@@ -70,10 +71,8 @@ module alcbiastree #(
     window_tau_us  = 5.0;
     supply_na      = 161.82;
     pd_tau_us      = 1.0;  // estimate from a receiver's gate charge, not a fit
-
-    // Nominal step of 1.5% a code, not a fit.
-    for (int code = 0; code < 32; code++)
-      trim_gain[code] = 1.0 + 0.015 * (code - 16);
+    trim_step      = 0.015;
+    trim_bow       = 0.0;
 
     for (int k = 0; k < 6; k++) begin
       value = branch_na[k];
@@ -93,12 +92,8 @@ module alcbiastree #(
     void'($value$plusargs("window_tau_us=%f", window_tau_us));
     void'($value$plusargs("supply_na=%f", supply_na));
     void'($value$plusargs("pd_tau_us=%f", pd_tau_us));
-
-    for (int code = 0; code < 32; code++) begin
-      value = trim_gain[code];
-      void'($value$plusargs($sformatf("trim_gain%0d=%%f", code), value));
-      trim_gain[code] = value;
-    end
+    void'($value$plusargs("trim_step=%f", trim_step));
+    void'($value$plusargs("trim_bow=%f", trim_bow));
   end
 
   // SUPPLY DETECTOR AND READY
@@ -144,7 +139,7 @@ module alcbiastree #(
     reference_on = powered && $realtime - good_since_ns >= start_delay_us * 1000.0;
     rdy          = powered && $realtime - good_since_ns >= rdy_delay_us * 1000.0;
     line         = 1.0 + line_per_v * (vdd - 1.8);
-    gain         = trim_gain[trim];
+    gain         = 1.0 + trim_step * (trim - 16.0) + trim_bow * (trim - 16.0) ** 2;
     tau          = pd === 1'b0 ? start_tau_us : pd_tau_us;
 
     for (int k = 0; k < 6; k++) begin

@@ -1,6 +1,8 @@
+import math
 import sys
 import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 sys.path.insert(0, str(Path("benches/model").resolve()))
@@ -275,6 +277,83 @@ class HeldBranch(unittest.TestCase):
         table = measure.read_table(CASES / "held_no_hold.txt")
         with self.assertRaises(MeasureError):
             fit.level_currents(table, [(2.0, 8.0)], held=True)
+
+
+class TrimFit(unittest.TestCase):
+    CODES = [0, 8, 24, 31]
+
+    def gains(self, step, bow):
+        return [1 + step * (code - 16) + bow * (code - 16) ** 2 for code in self.CODES]
+
+    def test_straight_step(self):
+        step, bow = measure.fit_trim(self.CODES, self.gains(0.015, 0.0))
+        self.assertAlmostEqual(step, 0.015, delta=1e-9)
+        self.assertAlmostEqual(bow, 0.0, delta=1e-9)
+
+    def test_bowed_step(self):
+        step, bow = measure.fit_trim(self.CODES, self.gains(0.015, 2e-4))
+        self.assertAlmostEqual(step, 0.015, delta=1e-9)
+        self.assertAlmostEqual(bow, 2e-4, delta=1e-9)
+
+    def test_codes_in_the_other_order(self):
+        step, bow = measure.fit_trim(self.CODES[::-1], self.gains(0.015, -1e-4)[::-1])
+        self.assertAlmostEqual(step, 0.015, delta=1e-9)
+        self.assertAlmostEqual(bow, -1e-4, delta=1e-9)
+
+    def test_falling_trim_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.fit_trim(self.CODES, self.gains(-0.015, 0.0))
+
+    def test_one_code_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.fit_trim([0, 16], [0.76, 1.0])
+
+    def test_garbled_gain_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.fit_trim(self.CODES, [0.76, float("nan"), 1.12, 1.23])
+
+
+class PowerDownFall(unittest.TestCase):
+
+    def test_time_to_one_over_e(self):
+        times = [index * 1e-8 for index in range(400)]
+        fraction = [1.0 if time < 1e-6 else math.exp(-(time - 1e-6) / 0.5e-6) for time in times]
+        self.assertAlmostEqual(measure.fit_fall(times, fraction, 1e-6) * 1e6, 0.5, delta=0.01)
+
+    def test_rise_is_not_a_fall(self):
+        times = [index * 1e-8 for index in range(400)]
+        fraction = [0.0 if time < 1e-6 else 1 - math.exp(-(time - 1e-6) / 0.5e-6) for time in times]
+        with self.assertRaises(MeasureError):
+            measure.fit_fall(times, fraction, 1e-6)
+
+
+class TrimDeck(unittest.TestCase):
+
+    def test_slots_in_order_with_pd_last(self):
+        plan = fit.trim_plan(1.8)
+        self.assertEqual([slot["code"] for slot in plan["slots"]], [16, 0, 8, 24, 31, 5, 27])
+        self.assertEqual(plan["slots"][1]["start"], fit.FIRST_HOLD)
+        self.assertEqual(plan["pd"], fit.FIRST_HOLD + 6 * fit.TRIM_SLOT)
+        for slot in plan["slots"]:
+            self.assertLess(slot["window"][0], slot["window"][1])
+
+    def test_bit_waveforms_follow_the_codes(self):
+        plan = fit.trim_plan(1.8)
+        for bit in range(5):
+            points = fit.trim_waveform(plan, bit)
+            for slot in plan["slots"]:
+                middle = (slot["window"][0] + slot["window"][1]) / 2
+                level = [volts for time, volts in points if time <= middle][-1]
+                self.assertEqual(level, 1.8 if slot["code"] >> bit & 1 else 0.0, f"bit {bit}, code {slot['code']}")
+
+    def test_deck_drives_every_trim_pin_and_pd(self):
+        with unittest.mock.patch.dict("os.environ", SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice"):
+            plan, text = fit.trim_deck("title", "top.spice", 1.8)
+        instance = next(line for line in text.splitlines() if line.startswith("XTOP "))
+        self.assertEqual(instance.split()[3:9], ["pd_drive", "trim0", "trim1", "trim2", "trim3", "trim4"])
+        for bit in range(5):
+            self.assertIn(f"RTRIM{bit} trim{bit}_source trim{bit} 1k", text)
+        self.assertIn(f"tran 0.5u {plan['stop']:g}u", text)
 
 
 class AgreementTable(unittest.TestCase):

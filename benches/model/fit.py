@@ -15,7 +15,7 @@ CELLS = ("alc_core", "alc_receiver", "alc_mux", "alc_window")
 SUPPLY_RANGE = (1.62, 1.8, 1.98)
 CHECK_LEVELS = (1.75, 1.66, 1.85, 1.94)
 HELD_BRANCH = 2
-PARALLEL = 2
+PARALLEL = 3
 # The transistor runs are untrimmed and powered, so the model's pins match them.
 MODEL_PINS = ("+pd=0", "+trim=16")
 
@@ -34,6 +34,13 @@ FALL_TIME = 340.0
 BRANCH_SLOT = 70.0
 RR_SLOT = 200.0
 SLOT_WINDOW = 30.0
+# PB settles in about 20 us after a code change, so each trim code is held 150 us. Codes 5 and 27
+# are held out of the fit and checked against the model.
+UNTRIMMED = 16
+FIT_CODES = (0, 8, 24, 31)
+CHECK_CODES = (5, 27)
+TRIM_SLOT = 150.0
+PD_SLOT = 60.0
 
 
 def fail(message):
@@ -115,7 +122,7 @@ def deck_head(title, top):
 
 TOP_INSTANCE = """XPDTIE 0 0 vdd vdd pd_high pd sky130_fd_sc_hd__conb_1
 XTRIMTIE 0 0 vdd vdd trimhi trimlo sky130_fd_sc_hd__conb_1
-XTOP vdd 0 pd trimlo trimlo trimlo trimlo trimhi {rren} {rren_b} {wen} {sel0} {sel1} {sel2} {sel3} {sel4} {sel5} {sel6} {tpen} {cmpen}
+XTOP vdd 0 {pd} {trim0} {trim1} {trim2} {trim3} {trim4} {rren} {rren_b} {wen} {sel0} {sel1} {sel2} {sel3} {sel4} {sel5} {sel6} {tpen} {cmpen}
 + rdy above_lo above_hi far0 far1 far2 far3 far4 far5 in0 in1 in2 in3 in4 in5 tp alcbiastree
 VB0 far0 in0 0
 VB1 far1 in1 0
@@ -133,6 +140,7 @@ CTP tp 0 5p
 """
 
 IDLE_PINS = dict(rren="low", rren_b="high", wen="low", tpen="low", cmpen="low", **{f"sel{k}": "low" for k in range(7)})
+UNTRIMMED_PINS = dict(pd="pd", trim0="trimlo", trim1="trimlo", trim2="trimlo", trim3="trimlo", trim4="trimhi")
 
 HOLD_DEVICES = """* BRANCH 2 HELD LOW
 * The self-test bench's hold: a self-cascoded pair of about 0.45 times the local diode.
@@ -171,7 +179,7 @@ def staircase_deck(title, top, points, stop, pair, held=False):
     return deck_head(title, top) + "\n".join([
         supply_source(points),
         "XTIE 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1",
-        TOP_INSTANCE.format(**IDLE_PINS),
+        TOP_INSTANCE.format(**IDLE_PINS, **UNTRIMMED_PINS),
         HOLD_DEVICES if held else "",
         transient_control(saved, stop),
     ])
@@ -213,8 +221,50 @@ def observe_deck(title, top, vdd):
     return plan, deck_head(title, top) + "\n".join([
         supply_source(plan["supply"]),
         *sources,
-        TOP_INSTANCE.format(**{pin: pin for pin in pins}),
+        TOP_INSTANCE.format(**{pin: pin for pin in pins}, **UNTRIMMED_PINS),
         transient_control(saved, plan["stop"]),
+    ])
+
+
+def trim_plan(vdd):
+    """Code 16 through start-up, then each fitted and checked code, then PD raised at the last code."""
+    codes = [UNTRIMMED, *FIT_CODES, *CHECK_CODES]
+    slots, start = [], 0.0
+    for index, code in enumerate(codes):
+        length = FIRST_HOLD if index == 0 else TRIM_SLOT
+        slots.append({"code": code, "start": start, "window": (start + length - 1.0 - SLOT_WINDOW, start + length - 1.0)})
+        start += length
+    return {"slots": slots, "pd": start, "stop": start + PD_SLOT, "vdd": vdd,
+            "supply": [(0.0, 0.0), (RAMP, vdd), (start + PD_SLOT, vdd)]}
+
+
+def trim_waveform(plan, bit):
+    """TRIM<bit> for each slot's code, and PD at 'pd', with 5 ns edges."""
+    vdd = plan["vdd"]
+    level = lambda code: vdd if code >> bit & 1 else 0.0  # noqa: E731
+    points = [(0.0, 0.0), (RAMP, level(plan["slots"][0]["code"]))]
+    for previous, slot in zip(plan["slots"], plan["slots"][1:]):
+        if level(slot["code"]) != level(previous["code"]):
+            points += [(slot["start"], level(previous["code"])), (slot["start"] + 0.005, level(slot["code"]))]
+    return points
+
+
+def trim_deck(title, top, vdd):
+    plan = trim_plan(vdd)
+    sources = []
+    for bit in range(5):
+        sources.append(f"VTRIM{bit} trim{bit}_source 0 {pwl(trim_waveform(plan, bit))}")
+        sources.append(f"RTRIM{bit} trim{bit}_source trim{bit} 1k")
+    down = plan["pd"]
+    sources.append(f"VPD pd_source 0 {pwl([(0.0, 0.0), (down, 0.0), (down + 0.005, vdd), (plan['stop'], vdd)])}")
+    sources.append("RPD pd_source pd_drive 1k")
+    pins = dict(pd="pd_drive", **{f"trim{bit}": f"trim{bit}" for bit in range(5)})
+    return plan, deck_head(title, top) + "\n".join([
+        supply_source(plan["supply"]),
+        "XTIE 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1",
+        *sources,
+        TOP_INSTANCE.format(**IDLE_PINS, **pins),
+        transient_control(f"v(vdd) v(pd_drive) {BRANCHES}", plan["stop"]),
     ])
 
 
@@ -445,28 +495,46 @@ def fit_window_run(low, high, vdd):
 
 # MODEL
 
-def run_model(folder, points, samples, hold_ratio):
+def fit_trim_run(table, plan):
+    """Trim step and bow from the mean branch at each fitted code, PD's fall, and the branches at the checked codes."""
+    times = table["time"]
+    measure.covers(times, plan["stop"] * 1e-6, "trim run")
+    check_voltages(table, ["v(vdd)", "v(pd_drive)"], plan["vdd"], "trim run")
+    currents = level_currents(table, [slot["window"] for slot in plan["slots"]])
+    by_code = {slot["code"]: row for slot, row in zip(plan["slots"], currents)}
+    untrimmed = by_code[UNTRIMMED]
+    gains = {code: sum(ours / theirs for ours, theirs in zip(by_code[code], untrimmed)) / 6 for code in FIT_CODES}
+    step, bow = measure.fit_trim(list(gains), list(gains.values()), UNTRIMMED)
+    last = currents[-1]
+    fall = mean_fraction(table, last)
+    return {"trim_step": step, "trim_bow": bow, "pd_tau_us": measure.fit_fall(times, fall, plan["pd"] * 1e-6) * 1e6,
+            "trim_gains": gains, "untrimmed": untrimmed, "checked": {code: by_code[code] for code in CHECK_CODES}}
+
+
+def run_model(folder, points, samples, hold_ratio, pins=MODEL_PINS, name="replay"):
     folder = Path(folder)
     binary = folder / "replay.vvp"
     sources = [ROOT / "model" / "alcbiastree.sv", ROOT / "rtl" / "alc_selftest.sv", ROOT / "model" / "replay.sv"]
     with open(folder / "iverilog.log", "w") as log:
         subprocess.run(measure.iverilog_command(binary, sources), check=True, cwd=folder,
                        stdout=log, stderr=subprocess.STDOUT)
-    (folder / "check_supply.txt").write_text("".join(f"{time:g} {volts:.6g}\n" for time, volts in points))
-    (folder / "check_samples.txt").write_text("".join(f"{time:g}\n" for time in samples))
+    (folder / f"{name}_supply.txt").write_text("".join(f"{time:g} {volts:.6g}\n" for time, volts in points))
+    (folder / f"{name}_samples.txt").write_text("".join(f"{time:g}\n" for time in samples))
     arguments = [line.strip() for line in (folder / "model.plusargs").read_text().splitlines() if line.strip()]
-    with open(folder / "replay.log", "w") as log:
-        done = subprocess.run(["vvp", "-n", str(binary), *arguments, *MODEL_PINS, "+supply=check_supply.txt",
-                               "+samples=check_samples.txt", f"+hold_branch={HELD_BRANCH}", f"+hold_ratio={hold_ratio:.8g}"],
+    held = [f"+hold_branch={HELD_BRANCH}", f"+hold_ratio={hold_ratio:.8g}"] if hold_ratio is not None else []
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["vvp", "-n", str(binary), *arguments, *pins, f"+supply={name}_supply.txt",
+                               f"+samples={name}_samples.txt", *held],
                               cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
-        raise MeasureError(f"the model's replay exited {done.returncode}; see {folder}/replay.log")
-    return measure.read_model_samples(folder / "replay.log")
+        raise MeasureError(f"the model's replay exited {done.returncode}; see {folder}/{name}.log")
+    return measure.read_model_samples(folder / f"{name}.log")
 
 
 def write_plusargs(folder, fitted):
     order = [f"branch{k}_na" for k in range(6)] + ["rr_na", "line_per_v", "vdd_min", "start_delay_us", "start_tau_us",
-             "rdy_delay_us", "copy_gain", "rr_copy_gain", "window_lo", "window_hi", "supply_na"]
+             "rdy_delay_us", "copy_gain", "rr_copy_gain", "window_lo", "window_hi", "supply_na", "pd_tau_us",
+             "trim_step", "trim_bow"]
     missing = [name for name in order if name not in fitted or not math.isfinite(fitted[name])]
     if missing:
         raise MeasureError(f"no fit for {', '.join(missing)}")
@@ -509,14 +577,18 @@ def main():
         "observe": observe_text,
         "window": deck_head(f"alcbiastree model fit at {corner}: window thresholds", top) + WINDOW_DECK,
     }
+    trim, decks["trim"] = trim_deck(f"alcbiastree model fit at {corner}: trim codes and power-down", top, vdd)
     run_decks(folder, decks)
 
     fitted, supply_currents, supply_pairs = fit_supply_run(measure.read_table(folder / "supply" / "run.txt"), supply, pair)
     fitted |= fit_observe_run(measure.read_table(folder / "observe" / "run.txt"), observe, fitted["line_per_v"], vdd)
     fitted |= fit_window_run(measure.read_table(folder / "window" / "low.txt"), measure.read_table(folder / "window" / "high.txt"), vdd)
+    trimmed = fit_trim_run(measure.read_table(folder / "trim" / "run.txt"), trim)
+    fitted |= {name: trimmed[name] for name in ("pd_tau_us", "trim_step", "trim_bow")}
     write_plusargs(folder, fitted)
     for name, value in fitted.items():
         print(f"fitted {name}: {value:.6g}")
+    print("trim gains: " + " ".join(f"code {code} {gain:.5g}" for code, gain in trimmed["trim_gains"].items()))
 
     # HELD-OUT CONDITIONS
     check_table = measure.read_table(folder / "check" / "run.txt")
@@ -541,7 +613,22 @@ def main():
           f"tnom {kit['tnom']:.6g} C, Rc/Rx {min(kit['ratio']):.6g} to {max(kit['ratio']):.6g}, "
           f"branch factor {min(kit['factors']):.6g} to {max(kit['factors']):.6g} at {temp:g} C")
 
-    error = measure.error_pct([row[4] for row in rows], [row[3] for row in rows])
+    # TRIM CODES HELD OUT
+    trim_rows = []
+    for code in CHECK_CODES:
+        window_end = next(slot["window"][1] for slot in trim["slots"] if slot["code"] == code)
+        sampled = run_model(folder, trim["supply"], [window_end], None, ("+pd=0", f"+trim={code}"), f"trim{code}")
+        if len(sampled) != 1:
+            raise MeasureError(f"{len(sampled)} model samples at trim code {code}")
+        transistor_row, model_row = trimmed["checked"][code], sampled[0][1:7]
+        trim_rows += [(code, k, theirs, ours, 100 * (ours / theirs - 1)) for k, (theirs, ours) in enumerate(zip(transistor_row, model_row))]
+        print(f"check trim code {code}: transistors " + " ".join(f"{value:.5g}" for value in transistor_row)
+              + ", model " + " ".join(f"{value:.5g}" for value in model_row))
+    (folder / "trim_agreement.txt").write_text("code branch transistor_na model_na difference_pct\n" + "".join(
+        f"{code} {k} {theirs:.4f} {ours:.4f} {difference:+.5f}\n" for code, k, theirs, ours, difference in trim_rows))
+
+    error = measure.error_pct([row[4] for row in rows] + [row[3] for row in trim_rows],
+                              [row[3] for row in rows] + [row[2] for row in trim_rows])
     print(f"error_pct = {error:.6g}")
     print(f"silicon_min_na = {low:.6g}")
     print(f"silicon_max_na = {high:.6g}")

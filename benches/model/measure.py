@@ -146,6 +146,34 @@ def fit_start(times, fraction, start):
     return delay, tau
 
 
+def fit_trim(codes, gains, untrimmed=16):
+    """Step a and bow b of g = 1 + a (code - 16) + b (code - 16)^2, least squares through the untrimmed code."""
+    if len(codes) != len(gains) or len({code - untrimmed for code in codes} - {0}) < 2:
+        raise MeasureError("a trim fit needs gains at two codes or more other than the untrimmed one")
+    if any(gain <= 0 or not math.isfinite(gain) for gain in gains):
+        raise MeasureError(f"a trim gain is not positive: {gains}")
+    offsets = [code - untrimmed for code in codes]
+    excess = [gain - 1 for gain in gains]
+    s11 = sum(d ** 2 for d in offsets)
+    s12 = sum(d ** 3 for d in offsets)
+    s22 = sum(d ** 4 for d in offsets)
+    t1 = sum(d * e for d, e in zip(offsets, excess))
+    t2 = sum(d * d * e for d, e in zip(offsets, excess))
+    determinant = s11 * s22 - s12 ** 2
+    if determinant <= 0:
+        raise MeasureError("the trim codes do not fix a step and a bow")
+    step = (t1 * s22 - t2 * s12) / determinant
+    bow = (s11 * t2 - s12 * t1) / determinant
+    if step <= 0:
+        raise MeasureError(f"the trim fits to a step of {step:.4g} a code")
+    return step, bow
+
+
+def fit_fall(times, fraction, start):
+    """Time after 'start' at which a falling fraction first reaches 1/e."""
+    return crossing(times, fraction, math.exp(-1), rising=False, after=start) - start
+
+
 def ratio_at_trip(gate, ratio, output, half):
     """Observed current over RR where a comparator output rises through half supply."""
     level = [value - middle for value, middle in zip(output, half)]
