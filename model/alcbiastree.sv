@@ -34,9 +34,9 @@ module alcbiastree #(
   // PARAMETERS
   // Defaults are the fit at the typical corner (tt, 1.8 V, 27 C) made by
   // "signoff sim signoff/alcbiastree.toml model --corner tt --samples 0" on
-  // commit d5a57e8, with the extracted core and receivers. window_tau_us,
-  // pd_tau_us and the trim gains are not fitted. The model bench passes each
-  // corner's fit as plusargs of the same names.
+  // commit 3249444, with every analog cell extracted. window_tau_us is not
+  // fitted. The model bench passes each corner's fit as plusargs of the same
+  // names.
   real branch_na [6];
   real rr_na;             // reference replica, five units like a branch
   real line_per_v;        // s in I0 (1 + s (VDD - 1.8))
@@ -57,22 +57,22 @@ module alcbiastree #(
   initial begin
     real value;
 
-    branch_na      = '{245.83, 245.83, 245.83, 245.83, 245.83, 245.83};
-    rr_na          = 245.86;
-    line_per_v     = 0.013457;
-    vdd_min        = 1.0749;
-    start_delay_us = 35.95;
-    start_tau_us   = 25.43;
-    rdy_delay_us   = 47.96;
+    branch_na      = '{247.59, 247.59, 247.59, 247.59, 247.59, 247.59};
+    rr_na          = 247.62;
+    line_per_v     = 0.017985;
+    vdd_min        = 1.1019;
+    start_delay_us = 49.95;
+    start_tau_us   = 13.71;
+    rdy_delay_us   = 61.34;
     copy_gain      = 1.00126;
-    rr_copy_gain   = 1.00002;
-    window_lo      = 0.85818;
-    window_hi      = 1.14482;
+    rr_copy_gain   = 0.99997;
+    window_lo      = 0.85703;
+    window_hi      = 1.14352;
     window_tau_us  = 5.0;
-    supply_na      = 161.82;
-    pd_tau_us      = 1.0;  // estimate from a receiver's gate charge, not a fit
-    trim_step      = 0.015;
-    trim_bow       = 0.0;
+    supply_na      = 140.30;
+    pd_tau_us      = 0.0268;
+    trim_step      = 0.014606;
+    trim_bow       = 2.80e-5;
 
     for (int k = 0; k < 6; k++) begin
       value = branch_na[k];
@@ -128,6 +128,12 @@ module alcbiastree #(
     above_hi     = 1'b0;
   end
 
+  function automatic real trim_gain(input logic [4:0] code);
+    real offset;
+    offset = code - 16.0;
+    return 1.0 + trim_step * offset + trim_bow * offset * offset;
+  endfunction
+
   function automatic real settle(real now, real target, real tau_us);
     return target + (now - target) * $exp(-STEP_NS / (tau_us * 1000.0));
   endfunction
@@ -139,7 +145,7 @@ module alcbiastree #(
     reference_on = powered && $realtime - good_since_ns >= start_delay_us * 1000.0;
     rdy          = powered && $realtime - good_since_ns >= rdy_delay_us * 1000.0;
     line         = 1.0 + line_per_v * (vdd - 1.8);
-    gain         = 1.0 + trim_step * (trim - 16.0) + trim_bow * (trim - 16.0) ** 2;
+    gain         = trim_gain(trim);
     tau          = pd === 1'b0 ? start_tau_us : pd_tau_us;
 
     for (int k = 0; k < 6; k++) begin

@@ -439,7 +439,7 @@ module alcbiastree_tb;
       between_edges;
       trim = trim_codes[index];
       cycles(25);
-      ratio = dut.trim_gain[trim] / dut.trim_gain[16];
+      ratio = dut.trim_gain(trim) / dut.trim_gain(5'd16);
       for (int k = 0; k < 6; k++)
         check(magnitude(out_na[k] / (base_na[k] * ratio) - 1.0) < TRIM_ERROR,
               $sformatf("code %0d: branch %0d at %0.2f nA against %0.2f nA untrimmed", trim, k, out_na[k], base_na[k]));
