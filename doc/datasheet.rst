@@ -64,6 +64,9 @@ Pins
    * - PD
      - in
      - Power-down, 1.8 V logic. High turns off the reference, the fan-out and the start-up, holds RDY low and leaves every branch under 0.5 nA. When it falls the core starts afresh, as at power-up
+   * - TRIM[4:0]
+     - in
+     - Static trim of the reference from the chip's fuses, 1.8 V logic. Code 16 is untrimmed, and each code moves every branch by about 1.5% of its untrimmed value
    * - OUT[5:0]
      - current out
      - Sourced branch currents, 250 nA, each to one receiver over its line
@@ -109,7 +112,8 @@ Operating conditions
      - Held at 0.9 V by the tester
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C)
-and ff_hot (ff, 1.98 V, 70 C, low R and C). Nothing is trimmed.
+and ff_hot (ff, 1.98 V, 70 C, low R and C). Every figure is untrimmed
+(code 16) with PD low, except those of the next section.
 
 Figures
 -------
@@ -184,6 +188,32 @@ RTL in d_cosim:
 
 .. image:: datasheet_selftest.png
 
+Power-down and trim
+-------------------
+
+With PD high the core's holds pull PB and PC to VDD and SU and the
+start-up detector to VSS, and a pfet in series with the injector's source
+opens, so nothing in the analog part conducts but leakage. When PD falls
+the detector node is still low and the injector starts the reference as at
+power-up. The sequencer stays powered and is held in reset. A run that PD
+cuts sets no pass bit, and a new run is needed.
+
+TRIM[4:0] steers 31 equal units, copies of the reference's wide side, into
+or away from the fan-out diode PB, so the branch is linear in the code
+(`the trim description <trim.rst>`_). The tester trims each part once at 27 C:
+
+1. Power up with TRIM at 16 and wait for RDY.
+2. Set msel to 0 so that branch 0's replica is on TP, with TP held at
+   0.9 V, and read its current at each code (32 readings, or a binary
+   search over the monotonic code).
+3. Keep the code whose reading lies nearest 250 nA, and blow it into the
+   fuses.
+
+The replica reads branch 0 within 0.15% at every corner (row
+testpin_copy), so the reading on TP stands for the delivered branch.
+
+.. include:: datasheet_modes.rst
+
 Ground shift and noise
 ----------------------
 
@@ -230,16 +260,16 @@ parameter at its own corner from short runs of the extracted core,
 receivers, mux and window.
 
 In power-down (pd high) RDY falls, the sequencer is held in reset and every
-current decays to zero with its own time constant. The release is a fresh
-start-up, with the delays and time constant of a power-up. The trim gain
-g of each code is a table of 32 entries. Until the model bench fits it, the
-table holds the nominal step, g = 1 + 0.015 (code - 16), and the power-down
-time constant is a 1 us estimate. The model bench drives the model at code
-16 with pd low, as its transistor runs are.
+current decays to zero with the fitted time constant pd_tau_us. The release
+is a fresh start-up, with the delays and time constant of a power-up. The
+trim gain is g = 1 + a (TRIM - 16) + b (TRIM - 16)^2. The model bench fits a
+and b at each corner from a run of the transistors at codes 0, 8, 16, 24
+and 31, and pd_tau_us from PD raised at the end of the same run.
 
 The model bench then runs the model and the transistors at four supplies
-that were not fitted, with branch 2 held near 68%, and reports the largest
-difference of branch current (row model_agreement). The silicon rows
+that were not fitted, with branch 2 held near 68%, and at codes 5 and 27,
+which were not fitted either, and reports the largest difference of branch
+current over both checks (row model_agreement). The silicon rows
 silicon_min and silicon_max come from the same bench.
 
 .. image:: datasheet_model.png

@@ -128,6 +128,41 @@ class Estimates(unittest.TestCase):
             datasheet.estimates(CASES / "run_one_shift", CASES / "sweeps", "x")
 
 
+class Modes(unittest.TestCase):
+    RUN = CASES / "modes/run"
+
+    def test_trim_mean_and_range_by_code(self):
+        text = datasheet.modes(self.RUN, "a test run")
+        self.assertIn("   * - 0\n     - 185.0 (180.0 to 190.0)\n     - 205.0 (200.0 to 210.0)\n     - 245.0 (240.0 to 250.0)\n", text)
+        self.assertIn("   * - 31\n     - 309.0 (304.0 to 314.0)\n", text)
+        self.assertIn("(2 at ss_cold, 2 at tt, 2 at ff_hot)", text)
+
+    def test_power_down_by_corner_in_any_order(self):
+        text = datasheet.modes(self.RUN, "x")
+        self.assertIn("   * - ss_cold\n     - 0.083\n     - 0.012\n     - 153.3\n     - 100.0\n", text)
+        self.assertIn("   * - ff_hot\n     - 0.229\n     - 0.019\n     - 38.0\n     - 106.3\n", text)
+
+    def test_sequencer_leakage_cold_warm_hot(self):
+        text = datasheet.modes(self.RUN, "x")
+        self.assertIn("   * - 0.98\n     - 316\n     - 1.53e+03\n", text)
+
+    def test_codes_read_in_order(self):
+        currents = datasheet.read_codes(self.RUN / "spec/trim/tt_temp_27_sample_2/codes.txt")
+        self.assertEqual((currents[0], currents[31], len(currents)), (210.0, 334.0, 32))
+
+    def test_cut_code_table_fails(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.read_codes(CASES / "modes/run_cut/spec/trim/tt_temp_27_sample_1/codes.txt")
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.modes(CASES / "modes/run_cut", "x")
+
+    def test_missing_power_down_row_fails(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.modes(CASES / "modes/run_no_pd", "x")
+
+
 class Agreement(unittest.TestCase):
     def test_rows_in_file_order(self):
         points = datasheet.read_agreement(CASES / "model/agreement.txt")

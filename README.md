@@ -34,6 +34,26 @@ VDD ----->| alc_startup |-->| alc_reference  |--------->| alc_fanout         |--
                 +---- above_lo, above_hi <---- alc_window (6/7 and 8/7 of RR) <-------+
 ```
 
+## Pins and modes
+
+| Pin | Level | Function |
+|---|---|---|
+| VDD, VSS | 1.62 to 1.98 V | supply |
+| OUT0..OUT5 | current | 250 nA each, sourced into the consumer's receiver over its line |
+| TP | analog, tester at 0.9 V | one replica or RR, chosen by msel, for the tester |
+| PD | 1.8 V logic, high = power-down | reference, fan-out, start-up and window off, RDY low, the sequencer in reset with every switch open and the pass bits cleared |
+| TRIM[4:0] | 1.8 V logic, static | reference trim from the chip's fuses, code 16 untrimmed, about 1.5% of the branch a code |
+| clk, start, msel[2:0] | 1.8 V logic | self-test clock (100 kHz), run request and observe select |
+| rdy, pass[5:0] | 1.8 V logic | reference ready, and one pass bit a branch after a run |
+
+| Mode | Entered by | What the block does |
+|---|---|---|
+| normal | PD low, RDY high | six branches delivered, the self-test idle, every mux switch open |
+| self-test | start high | the sequencer brings each replica to the window in turn and sets a pass bit for each branch within 6/7 and 8/7 of RR, in at most 64 cycles |
+| observe | msel 0 to 6 | one replica (0 to 5) or RR (6) on TP for the tester; msel 7 leaves TP open |
+| power-down | PD high | every branch below 0.5 nA and the analog part below 5 nA; release is a fresh start-up, and a run cut by PD sets no pass bit until a new run completes |
+| trim | TRIM[4:0] | set once from the fuses; the tester measures branch 0's copy on TP at 0.9 V and picks the code nearest 250 nA ([trim description](doc/trim.rst)) |
+
 ## Results
 
 Worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
@@ -175,15 +195,16 @@ off. SIGNOFF OPEN means that every failing item is on the open list in
 
 | Block | File | Ports |
 |---|---|---|
-| alc_reference | spice/alc_reference.spice | VDD VSS PB PC SU |
+| alc_reference | spice/alc_reference.spice | VDD VSS PB PC SU NY |
+| alc_trim | spice/alc_trim.spice | VDD VSS SU NY PB TRIM0..TRIM4 |
 | alc_startup | spice/alc_startup.spice | VDD VSS PD PB PC SU RDY |
 | alc_fanout | spice/alc_fanout.spice | VDD VSS PB PC RREN RREN_B OUT0..OUT5 RR |
-| alc_core | spice/alc_core.spice | VDD VSS PD RREN RREN_B RDY OUT0..OUT5 RR |
+| alc_core | spice/alc_core.spice | VDD VSS PD TRIM0..TRIM4 RREN RREN_B RDY OUT0..OUT5 RR |
 | alc_receiver | spice/alc_receiver.spice | IN RET VSS |
 | alc_mux | spice/alc_mux.spice | VDD VSS RET0..RET5 RR SEL0..SEL6 TPEN CMPEN TP CMP |
 | alc_window | spice/alc_window.spice | VDD VSS EN CMP RR ABOVE_LO ABOVE_HI |
 | alc_line | spice/alc_line.spice | A B VSS (estimated 1.5 mm met2 line) |
-| alcbiastree | spice/alcbiastree.spice | analog top: VDD VSS PD, logic-side pins, FAR0..5, IN0..5, TP |
+| alcbiastree | spice/alcbiastree.spice | analog top: VDD VSS PD TRIM0..TRIM4, logic-side pins, FAR0..5, IN0..5, TP |
 | alc_selftest | rtl/alc_selftest.sv | clk rdy pd start msel[2:0] above_lo above_hi, pass[5:0] sel[6:0] tp_en cmp_en rr_en win_en |
 | alcbiastree (model) | model/alcbiastree.sv | real-valued vdd, clk start msel[2:0] pd trim[4:0], branch held for fault studies; branch, test-pin and supply currents, rdy pass[5:0] and the mux and window controls |
 | alc_logic | spice/alc_logic.spice | d_cosim wrapper of alc_selftest with 5 ns bridges and sky130_fd_sc_hd buffers |
