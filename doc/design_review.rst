@@ -197,6 +197,26 @@ about it, and the bench or run that covers it. Rows named here are rows of
        junction stalls ngspice (doc/failures note); res_iso_pw has the same
        junction model.
      - mismatch bench, row silicon_population at every corner
+   * - 13
+     - Four trim bits cannot reach 250 nA at the slow and fast corners
+       (about 214 and 300 nA at 27 C, plus 4% of chip-to-chip spread,
+       against a range of -12% to +10.5%).
+     - serious
+     - TRIM[4:0], code 16 untrimmed, steps of about 1.5% of the branch from
+       0.77 to 1.22 of the untrimmed current. Instead of bypassed
+       degeneration segments, whose steps would grow with the square of
+       the current, 31 equal units copy the reference's wide side and are
+       steered into or away from PB, so the resistor and its temperature
+       flatness are the same at every code. The drawn core gives 196.5 nA at
+       ss_cold and 27 C, lower than the plan's 214 nA, and with steps held
+       to 1.3 of nominal the 15 codes above 16 cannot reach 250 nA from the
+       slowest parts. Three further trims (a larger step, two convex
+       trims) were tried and recorded; trim_error stays open at ss_cold
+       with its best figure.
+     - trim bench (30 seeds at tt, ss_cold and ff_hot, 27 C), rows
+       trim_error, trim_step_min and trim_step_max; the model bench's trim
+       fit and its check at codes 5 and 27; failure note on the trim range
+       at the slow corner
    * - 14
      - Power-down with the detector node DET held at VSS turns the
        injector fully on: with SU free the reference latches (961 nA a

@@ -17,7 +17,9 @@ arrived, so an open, leaky or lifted branch shows up where a supply-current
 test would not. A transmission-gate mux brings one replica to the test pin TP
 or to a window comparator whose thresholds are 6/7 and 8/7 of a replica of the
 reference current. A SystemVerilog sequencer steps the mux and latches six
-pass bits.
+pass bits. PD powers the analog part down to leakage, and TRIM[4:0], set
+from the chip's fuses, moves the reference in steps of about 1.5% of the
+branch.
 
 ```
           alc_core (drawn)
@@ -222,7 +224,8 @@ window comparator during a run, and `alc_logic` brings it out as WEN.
 ## Files
 
 - `spice/`: one block a file; `benches/`: plain ngspice decks, with shared
-  fixtures in `benches/common/`; `rtl/`: the sequencer.
+  fixtures in `benches/common/`, and the trim search in `benches/trim/`;
+  `rtl/`: the sequencer.
 - `layout/`: one Magic Tcl script a drawn cell (alc_core, alc_receiver,
   alc_mux, alc_window), with the drawing helpers that the core and the
   window share in `layout/common/draw.tcl`,
@@ -245,8 +248,9 @@ window comparator during a run, and `alc_logic` brings it out as WEN.
   pfet on the wrong select, a window sink unit at half its length, each in
   the schematic and the layout alike; a replica unit strapped to a branch in
   the core's layout; a low-sink unit strapped to the high sink in the
-  window's layout; and a pass bit set from the low threshold alone in the
-  sequencer).
+  window's layout; the start-up detector left undischarged in power-down,
+  in the schematic and the layout alike; and a pass bit set from the low
+  threshold alone in the sequencer).
 - `doc/datasheet.rst`: the datasheet, whose tables and curves are made by
   `doc/datasheet.py`; `doc/design_review.rst`: the review's findings and
   what covers them; `doc/failures/`: a note for each design failure met on
