@@ -206,8 +206,10 @@ about it, and the bench or run that covers it. Rows named here are rows of
        0.77 to 1.22 of the untrimmed current. Instead of bypassed
        degeneration segments, whose steps would grow with the square of
        the current, 31 equal units copy the reference's wide side and are
-       steered into or away from PB, so the resistor and its temperature
-       flatness are the same at every code. The drawn core gives 196.5 nA at
+       steered into or away from PB. The resistor carries the loop's current
+       whatever the code, so its temperature flatness does not depend on the
+       code (by construction; resistance_flatness is simulated at code 16
+       only). The drawn core gives 196.5 nA at
        ss_cold and 27 C, lower than the plan's 214 nA, and with steps held
        to 1.3 of nominal the 15 codes above 16 cannot reach 250 nA from the
        slowest parts. Three further trims (a larger step, two convex
