@@ -195,7 +195,12 @@ With PD high the core's holds pull PB and PC to VDD and SU and the
 start-up detector to VSS, and a pfet in series with the injector's source
 opens, so nothing in the analog part conducts but leakage. When PD falls
 the detector node is still low and the injector starts the reference as at
-power-up. The sequencer stays powered and is held in reset. A run that PD
+power-up. Until the detector's inverter switches, an nfet ties the loop's
+own diode PL to the slower fan-out diode PB, and a second nfet in series
+with the injector stops it on the same edge, so the loop is let go while
+PB is still above PL's running level and the branches settle from below
+(the failure note on the release overshoot). The sequencer stays powered
+and is held in reset. A run that PD
 cuts sets no pass bit, and a new run is needed.
 
 TRIM[4:0] steers 31 equal units, copies of the reference's wide side, into

@@ -209,7 +209,7 @@ about it, and the bench or run that covers it. Rows named here are rows of
        steered into or away from PB. The resistor carries the loop's current
        whatever the code, so its temperature flatness does not depend on the
        code (by construction; resistance_flatness is simulated at code 16
-       only). The drawn core gives 196.5 nA at
+       only). The drawn core gives 196.3 nA at
        ss_cold and 27 C, lower than the plan's 214 nA, and with steps held
        to 1.3 of nominal the 15 codes above 16 cannot reach 250 nA from the
        slowest parts. Three further trims (a larger step, two convex
@@ -227,7 +227,10 @@ about it, and the bench or run that covers it. Rows named here are rows of
      - A pfet in series with the injector's source opens in power-down and
        closes at release while DET is still low, so the release is a fresh
        start-up. PB and PC are held at VDD, SU and DET at VSS, all by W 0.42
-       L 1 devices with PD inverted inside the core.
+       L 1 devices with PD inverted inside the core. Once the trim split
+       the loop's diode PL from PB, the release overshot to 112.8% at
+       ff_hot; an nfet ties PL to PB and a second stops the injector, both
+       until DETB falls (failure note on the release overshoot).
      - powerdown bench at every corner, rows pd_supply, pd_branch, pd_release
        and pd_release_peak; planted fault pd_det_not_discharged (DET left
        undischarged, caught by pd_release); pd_selftest bench, rows

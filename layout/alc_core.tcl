@@ -334,8 +334,7 @@ vwire m2 $xinject [expr {$yp - [g pinject gy]}] $chdet
 via via2 $xinject $chdet
 set xsu2 [strip pinject $xinject 1]
 via via1 $xsu2 $yp
-vwire m2 $xsu2 $yp $chsu
-via via2 $xsu2 $chsu
+vwire m2 $xsu2 $yp $yn
 
 # Injector source through its power-down switch
 rect m1 [expr {[strip phold $xinjectswitch 1] - 0.115}] [expr {$yp - 0.21}] \
@@ -413,6 +412,29 @@ hwire m1 $yt [expr {$xswitch - 1.1}] $xswitch
 via via1 [expr {$xswitch - 1.0}] $yt
 vwire m2 [expr {$xswitch - 1.0}] $yt $yvss
 via via2 [expr {$xswitch - 1.0}] $yvss
+
+# Injector stop and loop tie
+# Two nfets in the nfet row's free stretch under the injector, both gated by
+# DETB, which runs left from the inverter on its channel track. The stop
+# takes the injector's drain from above on its right strip and passes it to
+# SU on its left; the tie joins PL and PB. Their rings go down to VSS.
+set xinjstop [expr {$xsu2 - [g nhold sd]}]
+set xtie 99.5
+foreach x [list $xinjstop $xtie] {
+    place nhold $x $yn
+    gate_via nhold $x $yn 1
+    vwire m2 $x [expr {$yn + [g nhold gy]}] $chdetb
+    via via2 $x $chdetb
+    ring_tie nhold $x $yn -1 0 $yvss
+}
+via via1 $xsu2 $yn
+foreach {x net} [list [strip nhold $xinjstop -1] $chsu \
+        [strip nhold $xtie -1] $chpl [strip nhold $xtie 1] $chpb] {
+    via via1 $x $yn
+    vwire m2 $x $yn $net
+    via via2 $x $net
+}
+hwire m3 $chdetb $xtie $xdetb
 
 # POWER-DOWN HOLDS
 # The PD inverter, the PB and PC holds above and the DET and SU holds below

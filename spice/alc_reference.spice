@@ -1,4 +1,4 @@
-.subckt alc_reference VDD VSS PB PC SU NY
+.subckt alc_reference VDD VSS PB PC SU NY PL
 
 * NFET PAIR, K = 8
 * Both devices sit in weak inversion at 50 nA, so the resistor sees
