@@ -5,41 +5,22 @@ The 5-bit trim misses trim_error at ss_cold, as Production trim (section
 "Where it falls short") reports for the extracted core. On the schematic the
 unchanged trim gives 189.7 to 198.9 nA at code 16 and 232.3 to 244.6 nA at
 code 31 at ss_cold, so every measured part stays 2.1 to 7.1% short of
-250 nA. We tried three changes to the trim on the schematic. None met all
-three trim rows at every corner, so the design is left as it was.
+250 nA. None of three changes to the trim met all three trim rows at every
+corner, so the design is left as it was.
 
-Every figure below comes from the schematic, through a scratch copy of
-signoff/alcbiastree.toml (not committed) in which alc_core has no layout or
-lef key, with
+We tried three changes to the trim on the schematic, each recorded in a note
+of its own: attempt A, a larger linear step (a fourth copy device on NY);
+attempt B, a convex trim with a quarter-unit sub-unit on each unit of bits
+0 to 3 while TRIM4 is high; and attempt C, the same with e = 1/8. The
+unchanged trim's figures below come from the same scratch run as theirs,
+a copy of signoff/alcbiastree.toml (not committed) in which alc_core has no
+layout or lef key, with
 
 .. code-block:: sh
 
    signoff sim scratch.toml trim --corner tt,ss_cold,ff_hot -j 2
 
-over the 30 fixed seeds at 27 C. Attempt A was run at ss_cold and ff_hot
-only. Note that adding devices changes the draw that a sample number gets, so
-only the ranges compare across attempts, not single samples.
-
-Attempts
---------
-
-- A, larger linear step. A fourth copy device XL4 (W 8 um, L 6 um) on NY,
-  so every unit is about 1.85% of the code-16 branch. The resistor was left
-  alone, because the copy's share at code 16 adds to PB and to the
-  degeneration's current in nearly the same proportion. The code-16 mean
-  stayed at 195.2 nA at ss_cold (195.4 nA before) and 310.2 nA at ff_hot.
-- B, convex trim, e = 0.25. Each unit of bits 0 to 3 got a quarter-unit
-  sub-unit that reaches PB only while its own bit and TRIM4 are high, through
-  two series nfets, and returns to PX through two parallel pfets otherwise.
-  The sub-units are the unit device itself, four in series for bit 0, two in
-  series for bit 1, one for bit 2 and two in parallel for bit 3. Since they
-  also draw on NY, the copy grew by half a device (two in series) and the
-  resistor segments were shortened by 2.8% (Rx 22.50 um, Rc 62.71 um) to
-  hold code 16. The code-16 mean was 248.6 nA at tt (247.1 nA before).
-- C, convex trim, e = 1/8. As B, with the sub-units eight, four, two and one
-  devices in series for bits 0 to 3, the copy grown by a third of a device
-  (three in series) and the segments shortened by 1% (Rx 22.92 um,
-  Rc 63.87 um). The code-16 mean was 247.0 nA at tt.
+over the 30 fixed seeds at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -68,63 +49,11 @@ Attempts
      - 0.796 to 0.930
      - 1.028 to 1.166
      - 301.6 to 315.7
-   * - A
-     - ss_cold
-     - 0.039 to 3.01, 6 miss
-     - 0.952 to 1.125
-     - 1.296 to 1.409, 28 miss
-     - 188.9 to 202.4
-   * - A
-     - ff_hot
-     - 0.064 to 1.11, 3 miss
-     - 0.970 to 1.136
-     - 1.270 to 1.425, 19 miss
-     - 300.8 to 320.9
-   * - B
-     - tt
-     - 0.022 to 0.81
-     - 0.847 to 0.967
-     - 1.344 to 1.450, 30 miss
-     - 242.7 to 254.6
-   * - B
-     - ss_cold
-     - 0.011 to 0.77
-     - 0.806 to 0.948
-     - 1.352 to 1.452, 30 miss
-     - 191.7 to 201.4
-   * - B
-     - ff_hot
-     - 0.026 to 0.92
-     - 0.848 to 0.964
-     - 1.332 to 1.439, 30 miss
-     - 304.9 to 319.4
-   * - C
-     - tt
-     - 0.024 to 0.77
-     - 0.883 to 0.971
-     - 1.212 to 1.315, 1 miss
-     - 241.6 to 254.5
-   * - C
-     - ss_cold
-     - 0.026 to 3.46, 15 of 29 miss
-     - 0.837 to 0.952
-     - 1.228 to 1.328, 2 miss
-     - 190.8 to 201.3
-   * - C
-     - ff_hot
-     - 0.003 to 0.88
-     - 0.871 to 0.969
-     - 1.199 to 1.301, 1 miss
-     - 303.6 to 319.1
 
-A raised every step, so it failed both ways. The slowest parts still fell
-short at code 31 (242.5 nA from 188.9 nA), and at ff_hot a step near 250 nA
-passed 5 nA, so three fast parts trimmed to more than 1%. B reached 250 nA
-from every slow part and kept the fast parts' steps near 1.0, but its upper
-steps averaged 1.30 to 1.32 of nominal and every part had a step above 1.3.
-C held the upper steps to a mean of about 1.18, which still left four parts
-with a step above 1.3, and every ss_cold part under 195.4 nA at code 16
-then missed trim_error.
+A raised every step, so it failed both ways. B reached 250 nA from every
+slow part, but every part had a step above 1.3. C held the upper steps to a
+mean of about 1.18, and every ss_cold part under 195.4 nA at code 16 then
+missed trim_error.
 
 Cause
 -----
@@ -135,9 +64,13 @@ of the part's code-16 branch, so code 31 lies at most 15 times that, 29.25%,
 above code 16. A slow part trims to within 1% only if code 31 reaches
 247.5 nA, so its code-16 branch must be at least 247.5 / 1.2925 = 191.5 nA.
 Two parts of the unchanged schematic at ss_cold (189.7 and 190.8 nA) are
-below that bound. The slowest extracted part (192.6 nA) is 0.6% above it,
-and reaching it needs 15 upper steps that average 1.267 of nominal with none
-above 1.3, that is, steps within 2.6% of each other.
+below that bound. The slowest extracted part (192.6 nA before the
+start-up's loop tie was added) was 0.6% above it, and reaching it needs 15
+upper steps that average 1.267 of nominal with none above 1.3, that is,
+steps within 2.6% of each other. With the loop tie the two added devices
+change every sample's draw, and the slowest extracted part at ss_cold is
+191.54 nA, on the bound: its 15 upper steps would all have to sit within
+0.2% of 1.3 of nominal.
 
 The measured steps are much less even than that:
 
