@@ -92,11 +92,16 @@ under 1% of the branch.
 Where it falls short
 --------------------
 
-The slow corner gives less current at 27 C than the plan assumed: 196.5 nA
-at code 16 (192.6 to 200.7 nA over the 30 seeds, extracted core), against
-the plan's 214 nA. Code 31 reaches 237 to 247 nA there, so the trimmed
-error at ss_cold is 1.3 to 5.2% and the row trim_error misses. The fast
-corner gives 312.6 nA at 27 C and trims to within 0.84%.
+The slow corner gives less current at 27 C than the plan assumed: 196.3 nA
+at code 16 (191.5 to 200.8 nA over the 30 seeds, extracted core), against
+the plan's 214 nA. Code 31 reaches 235 to 246 nA there, so the trimmed
+error at ss_cold is 1.5 to 6.0% and the row trim_error misses. The fast
+corner gives 312.1 nA at 27 C and trims to within 0.83%. These figures come
+from the trim bench on the extracted core with the start-up's loop tie
+(``signoff sim signoff/alcbiastree.toml trim --corner ss_cold --samples 30``
+for ss_cold, and the trim bench of ``signoff run signoff/alcbiastree.toml``
+for tt and ff_hot, both on the working tree of the commit that added the
+tie).
 
 A larger step does not help. With every step a fixed share of the part's
 own current, reaching 250 nA from the slowest seed at code 31 needs steps of

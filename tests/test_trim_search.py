@@ -168,6 +168,34 @@ class OperatingPoint(unittest.TestCase):
         with self.assertRaises(MeasureError):
             self.read("op_unclosed.log")
 
+    def test_reference_not_running_fails(self):
+        # SU at 0.0735 V, as in the state of a fraction of a nanoamp found at ss_cold
+        with self.assertRaisesRegex(MeasureError, "not running"):
+            self.read("op_dead.log")
+
+    def test_missing_su_fails(self):
+        with self.assertRaisesRegex(MeasureError, "xcore.su"):
+            self.read("op_no_su.log")
+
+    def test_su_either_side_of_the_bar(self):
+        text = (CASES / "op_good.log").read_text()
+        low = text.replace("xcore.su = 4.410000e-01", "xcore.su = 1.900000e-01")
+        high = text.replace("xcore.su = 4.410000e-01", "xcore.su = 2.100000e-01")
+        self.assertNotEqual(low, text)
+        with self.assertRaises(MeasureError):
+            search.operating_point(low, 1.8)
+        self.assertAlmostEqual(search.operating_point(high, 1.8)["xcore.su"], 0.21)
+
+
+class Attempts(unittest.TestCase):
+
+    def test_three_ways_in_order(self):
+        ways = [way for way, options in search.ATTEMPTS]
+        self.assertEqual(ways, ["with gmin stepping", "without gmin stepping", "with a guess on PL"])
+        self.assertEqual(search.ATTEMPTS[0][1], "")
+        self.assertIn("gminsteps=0", search.ATTEMPTS[1][1])
+        self.assertIn("v(xcore.pl)", search.ATTEMPTS[2][1])
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -23,6 +23,21 @@ SLOT = 100.0
 WINDOW = 5.0
 EDGE = 0.005
 
+# OPERATING POINT
+# SU, the reference's diode node, runs at 0.43 to 0.45 V at code 0 at every corner; the state of
+# a fraction of a nanoamp that source stepping can find puts it near 0.075 V.
+RUNNING_SU = 0.2
+# The ways to the operating point, tried in turn. Gmin stepping can land on a false point of
+# res_xhigh_po, internal nodes tens of volts out; source stepping alone then finds the running
+# one, but at two slow parts of 30 it found the state of a fraction of a nanoamp (the failure note
+# on the start-up detector's dead state). A guess on the loop's own diode PL, which the shared
+# guess leaves free, leads gmin stepping to the running point there.
+ATTEMPTS = [
+    ("with gmin stepping", ""),
+    ("without gmin stepping", ".option gminsteps=0"),
+    ("with a guess on PL", ".nodeset v(xcore.pl)={vdd-1.07}"),
+]
+
 
 def fail(message):
     print(f"trim search failed: {message}", file=sys.stderr)
@@ -165,6 +180,10 @@ def operating_point(log, vdd):
     for name, volts in values.items():
         if not math.isfinite(volts) or not -0.1 <= volts <= vdd + 0.1:
             raise MeasureError(f"the operating point puts {name} at {volts:.4g} V, outside the rails")
+    if "xcore.su" not in values:
+        raise MeasureError("the operating point prints no xcore.su")
+    if values["xcore.su"] < RUNNING_SU:
+        raise MeasureError(f"the operating point puts xcore.su at {values['xcore.su']:.4g} V: the reference is not running")
     return values
 
 
@@ -221,14 +240,15 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED") or "none"
 
     title = f"alcbiastree trim search at {corner}, seed {seed}: branch 0 at every code"
-    try:
-        operating_point(simulate(folder, deck(title, vdd)), vdd)
-    except MeasureError as error:
-        # Gmin stepping can still land on the false point, or overflow in res_xhigh_po's
-        # expression; source stepping alone then finds the running one. The transient starts
-        # from this operating point.
-        print(f"first run refused ({error}); again without gmin stepping")
-        operating_point(simulate(folder, deck(title, vdd, ".option gminsteps=0")), vdd)
+    # The transient starts from the operating point, so a refused point costs the whole run.
+    for attempt, (way, options) in enumerate(ATTEMPTS):
+        try:
+            operating_point(simulate(folder, deck(title, vdd, options)), vdd)
+            break
+        except MeasureError as error:
+            if attempt == len(ATTEMPTS) - 1:
+                raise
+            print(f"run {way} refused ({error}); again {ATTEMPTS[attempt + 1][0]}")
     table = measure.read_table(folder / "run.txt")
     currents = code_currents(table, windows())
     code, error = nearest(currents)
