@@ -33,8 +33,9 @@ module alcbiastree #(
 
   // PARAMETERS
   // Defaults are the fit at the typical corner (tt, 1.8 V, 27 C) made by
-  // "signoff sim signoff/alcbiastree.toml model --corner tt --samples 0" on
-  // commit 3249444, with every analog cell extracted. window_tau_us is not
+  // the model bench of "signoff run signoff/alcbiastree.toml" on the working
+  // tree of the commit that added the start-up's loop tie, with every analog
+  // cell extracted. window_tau_us is not
   // fitted. The model bench passes each corner's fit as plusargs of the same
   // names.
   real branch_na [6];
@@ -57,13 +58,13 @@ module alcbiastree #(
   initial begin
     real value;
 
-    branch_na      = '{247.59, 247.59, 247.59, 247.59, 247.59, 247.59};
-    rr_na          = 247.62;
-    line_per_v     = 0.017985;
+    branch_na      = '{247.60, 247.60, 247.60, 247.60, 247.60, 247.60};
+    rr_na          = 247.63;
+    line_per_v     = 0.018039;
     vdd_min        = 1.1019;
-    start_delay_us = 49.95;
-    start_tau_us   = 13.71;
-    rdy_delay_us   = 61.34;
+    start_delay_us = 42.11;
+    start_tau_us   = 24.59;
+    rdy_delay_us   = 54.54;
     copy_gain      = 1.00126;
     rr_copy_gain   = 0.99997;
     window_lo      = 0.85703;
