@@ -63,10 +63,10 @@ the release from power-down.
 Results
 -------
 
-Every row of the specification and of the project held at every crossing
-but one: pd_release_peak read 115.6% at ff_cold_high_rc (see Failures). The
-figures below come from ``make crossings`` at commit e1546ea, the first
-run with the power-down pin and the trim. Every analog block (the core
+Every row of the specification and of the project held at every crossing.
+The figures below come from ``make -j 7 crossings`` at commit 4ef867c, with
+the start-up's loop tie that fixed the overshoot after release (see
+Failures). Every analog block (the core
 with its trim at code 16, the six receivers, the mux and the window) is
 simulated from its extracted layout (capacitance only), and the standard
 cells from their schematics. Every simulation integrates with gear. The row
@@ -89,56 +89,56 @@ Rx alone.
    * - ff_hot_low
      - 341.6
      - 351.1
-     - 79.7
-     - 0.47
+     - 96.8
+     - 0.49
      - 0.15
      - 345.1
      - 191.6
    * - ff_cold_high_rc
      - 209.6
      - 205.6
-     - 76.8
-     - 0.67
+     - 79.5
+     - 0.89
      - 0.16
      - 213.0
      - 125.8
    * - ss_hot_low_rc
      - 300.0
      - 307.4
-     - 91.8
-     - 0.47
+     - 108.9
+     - 0.51
      - 0.11
-     - 303.8
+     - 303.9
      - 167.9
    * - sf_cold
      - 230.3
      - 226.3
-     - 123.8
-     - 0.72
+     - 153.4
+     - 0.96
      - 0.15
      - 233.7
      - 130.5
    * - sf_hot
      - 273.0
-     - 280.8
-     - 91.3
-     - 0.46
+     - 280.9
+     - 103.5
+     - 0.52
      - 0.16
      - 276.7
      - 155.1
    * - fs_cold
      - 230.7
      - 226.7
-     - 113.5
-     - 0.72
+     - 145.2
+     - 0.88
      - 0.11
      - 234.1
      - 131.1
    * - fs_hot
      - 273.1
      - 281.0
-     - 84.2
-     - 0.45
+     - 97.5
+     - 0.50
      - 0.11
      - 276.9
      - 155.6
@@ -155,50 +155,50 @@ Rx alone.
      - Largest branch dip (%)
    * - ff_hot_low
      - 0.858, 1.146
-     - 0.041
-     - 10.3
+     - 0.055
+     - 9.9
      - 6, 55.5
      - 0.05
      - 9.3
    * - ff_cold_high_rc
      - 0.853, 1.138
-     - 0.054
+     - 0.026
      - 0.5
      - 6, 55.5
      - 0.18
      - 10.2
    * - ss_hot_low_rc
      - 0.859, 1.147
-     - 0.092
-     - 19.2
+     - 0.046
+     - 18.0
      - 6, 55.5
      - 0.02
      - 9.4
    * - sf_cold
      - 0.862, 1.149
-     - 0.040
-     - 23.3
+     - 0.142
+     - 18.9
      - 6, 55.5
      - 0.03
      - 10.0
    * - sf_hot
      - 0.857, 1.144
-     - 0.064
-     - 10.5
+     - 0.076
+     - 9.8
      - 6, 55.5
      - 0.04
      - 9.5
    * - fs_cold
      - 0.864, 1.153
-     - 0.037
-     - 39.0
+     - 0.076
+     - 34.4
      - 6, 55.5
      - 0.01
      - 10.0
    * - fs_hot
      - 0.860, 1.147
-     - 0.055
-     - 9.4
+     - 0.027
+     - 9.0
      - 6, 55.5
      - 0.05
      - 9.6
@@ -212,40 +212,40 @@ Rx alone.
      - Release (us)
      - Peak after release (%)
    * - ff_hot_low
-     - 0.328
+     - 0.329
      - 0.015
-     - 65.2
-     - 103.9
+     - 70.1
+     - 100.0
    * - ff_cold_high_rc
-     - 0.2
+     - 0.201
      - 0.015
-     - 118.3
-     - 115.6
+     - 53.3
+     - 103.7
    * - ss_hot_low_rc
      - 0.286
      - 0.015
-     - 76.7
-     - 103.6
+     - 79.2
+     - 100.0
    * - sf_cold
-     - 0.161
+     - 0.162
      - 0.013
-     - 103.8
-     - 102.0
+     - 117.9
+     - 100.0
    * - sf_hot
-     - 0.353
+     - 0.355
      - 0.015
-     - 76.9
-     - 106.0
+     - 73.4
+     - 100.0
    * - fs_cold
-     - 0.164
+     - 0.163
      - 0.012
-     - 96.0
-     - 101.5
+     - 113.6
+     - 100.0
    * - fs_hot
      - 0.275
      - 0.015
-     - 71.6
-     - 105.0
+     - 68.8
+     - 100.0
 
 
 The limits these figures are held to are the rows of
@@ -257,25 +257,26 @@ copy within 3%, and in power-down the supply at most 5 nA, each branch at
 most 0.5 nA, and release within 10% of the final value by 500 us and never
 above 110% of it. The largest branch dip (a 2 us average while the switches
 change) has no row. It read 9.8% at tt in the same configuration
-(`signoff sim signoff/alcbiastree.toml top --corner tt` at the same commit),
+(`signoff sim signoff/alcbiastree.toml top --corner tt` at commit e1546ea),
 against 6.9% before the trim.
+
+Against the run at commit e1546ea, the loop tie lengthened the start-up at
+every crossing (sf_cold 123.8 to 153.4 us) and raised the line change (sf_cold
+0.72 to 0.96%). The line bench reads the low supply 240 to 290 us after the
+ramp, while the branches still creep towards their final value, so a slower
+start-up's tail adds to its figure; that is our reading, not tested apart.
 
 Failures
 --------
 
-pd_release_peak missed at ff_cold_high_rc: after PD falls, branch 0 rises
-to 248.5 nA at about 80 us against its final 209.6 nA, and settles within
-1% by about 200 us. A schematic run of the same bench at that crossing, with
-the reference's inner nodes saved, shows the reference itself overshooting
-after the injector stops: the drop across the degeneration is 15% above its
-final value at the peak, with SU 15 mV high, and the cascode bias PC is still
-60 mV short of its final value. The locked corners hold the row (106.3% at
-tt in the run above). The trim's 31 units and its copy put their gates on
-SU and about double the gate area there, which slows SU's fall after
-injection; that is our reading of the cause and has not been tested apart.
-The row stays at the locked corners, and the loop's settling at release is
-to be taken up again when the reference's capacitances are reworked for
-supply steps.
+The run at commit e1546ea, the first with the power-down pin and the trim,
+missed pd_release_peak at ff_cold_high_rc: after PD falls, branch 0 rose to
+248.5 nA at about 80 us against its final 209.6 nA (115.6%). Every other
+row held there. The full run of ``signoff/alcbiastree.toml`` then missed the
+same row at the locked ff_hot (112.8%). The cause was the trim's split of
+the loop's own diode PL from the fan-out diode PB, and the fix the start-up's
+loop tie; both are in the failure note on the release overshoot. The run
+above, at commit 4ef867c, reads at most 103.7% (ff_cold_high_rc).
 
 The pass at commit 34a85cc, before power-down and trim, met every row
 (worst branch 211.8 and 344.5 nA, start-up 143.6 us at sf_cold). The pass
