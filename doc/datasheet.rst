@@ -33,12 +33,12 @@ edge after PD is low and RDY high. A run then needs start to be seen low
 and rise again, so a start pin held high across the release starts nothing.
 
 Every analog block is drawn in Magic: the core (reference, start-up,
-fan-out, replica mirrors), the receiver, the mux and the window. Every
-bench simulates the four from their extracted netlists (capacitance only),
-and the standard cells from their schematics. The drawn core covers
-18934 um2, the receiver 1890.7 um2, the mux 828.4 um2 and the window
+fan-out, replica mirrors, trim), the receiver, the mux and the window.
+Every bench simulates the four from their extracted netlists (capacitance
+only), and the standard cells from their schematics. The drawn core covers
+22204 um2, the receiver 1890.7 um2, the mux 828.4 um2 and the window
 9053.1 um2 (signoff's area_um2 of each cell in the CI run of commit
-27b80af).
+640edf7).
 
 .. image:: alc_core_layout.png
    :width: 45%
@@ -202,6 +202,14 @@ PB is still above PL's running level and the branches settle from below
 (the failure note on the release overshoot). The sequencer stays powered
 and is held in reset. A run that PD
 cuts sets no pass bit, and a new run is needed.
+
+RDY says that the run detector has switched, not that the branches are in
+range. The detector rises on any PB current above its leak, and the
+operating point has a state of a fraction of a nanoamp with RDY high (the
+failure note on the start-up detector's dead state). The start-up from
+power-up and the release from power-down did not reach it in any bench,
+but no bench dips the supply while the reference runs, so the self-test's
+pass bits, not RDY, are the check that the currents are there.
 
 TRIM[4:0] steers 31 equal units, copies of the reference's wide side, into
 or away from the fan-out diode PB, so the branch is linear in the code

@@ -259,5 +259,6 @@ about it, and the bench or run that covers it. Rows named here are rows of
        of 6707765 the four benches' runs took 4435 s together (run files'
        times), against 7995 CPU-s of top and testpin before. Every
        simulation integrates with gear.
-     - CI wall time, given in the README (1267 s for the CI run of 27b80af,
-       with every analog block extracted)
+     - CI wall time, given in the README (1488 s for the CI run of 640edf7,
+       with every analog block extracted and the power-down and trim
+       benches; 1267 s for 27b80af before them)

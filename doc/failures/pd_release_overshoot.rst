@@ -61,4 +61,7 @@ LVS, the lef check and its own row in `signoff run signoff/alc_core.toml`,
 with its area unchanged at 22204 um2. On the extracted core the bench read a
 peak of 102.2% at ff_hot and 100% at tt and ss_cold, and a release of 143.3
 us at ss_cold (123.1 us before), against the limit of 500 us. At the seven
-crossings on the schematic the worst peak was 104.8%, at ff_cold_high_rc.
+crossings on the schematic the worst peak was 104.8%, at ff_cold_high_rc;
+``make -j 7 crossings`` on the extracted layout at commit 4ef867c read at
+most 103.7%, at the same crossing, and a release of at most 117.9 us
+(sf_cold).
