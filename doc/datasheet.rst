@@ -208,8 +208,8 @@ range. The detector rises on any PB current above its leak, and the
 operating point has a state of a fraction of a nanoamp with RDY high (the
 failure note on the start-up detector's dead state). The start-up from
 power-up and the release from power-down did not reach it in any bench,
-but no bench dips the supply while the reference runs, so the self-test's
-pass bits, not RDY, are the check that the currents are there.
+but no bench dips the supply while the reference runs, and whether the
+self-test fails in that state has not been simulated.
 
 TRIM[4:0] steers 31 equal units, copies of the reference's wide side, into
 or away from the fan-out diode PB, so the branch is linear in the code
