@@ -7,7 +7,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 ABSTRACTS := $(patsubst layout/%.tcl,build/layout/%.lef,$(wildcard layout/*.tcl))
 PICTURES := $(patsubst layout/%.tcl,doc/%_layout.png,$(wildcard layout/*.tcl))
 
-.PHONY: all top layout pictures check test clean crossings datasheet ripple
+.PHONY: all top layout pictures check test clean crossings datasheet ripple population
 
 all: $(VVP) layout
 
@@ -99,6 +99,23 @@ crossing-%: $(VVP) layout
 			> build/crossings/$*.$$corner.log 2>&1 \
 			|| echo "crossing $* $$corner: signoff sim exited $$?"; \
 	done
+
+# Mismatch population, outside CI
+# 300 seeds at each corner. accuracy_population holds at tt only, so the sim
+# exits 1 at the other corners; doc/population.py fails instead on a seed
+# without a value. The table names the command and the commit it ran on.
+POPULATION_SAMPLES := 300
+POPULATION_CORES := 8
+POPULATION_COMMAND := signoff sim $(CONFIG) mismatch --corner tt,ss_cold,ff_hot --samples $(POPULATION_SAMPLES) -j $(POPULATION_CORES)
+
+population: $(VVP) layout
+	rm -rf build/population
+	mkdir -p build/population
+	$(POPULATION_COMMAND) --out build/population/run >build/population/sim.log 2>&1 \
+		|| test -s build/population/run/spec/values.csv
+	python3 doc/population.py build/population/run/spec --samples $(POPULATION_SAMPLES) \
+		--command "$(POPULATION_COMMAND)" \
+		--commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice layout benches signoff || echo ' with local changes')"
 
 # Supply-ripple record of the model, outside CI
 # The model bench fits the parameters at tt first, and the record is written
