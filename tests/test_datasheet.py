@@ -163,6 +163,24 @@ class Modes(unittest.TestCase):
             datasheet.modes(CASES / "modes/run_no_pd", "x")
 
 
+class Disturbances(unittest.TestCase):
+    RUN = CASES / "disturbances/run"
+
+    def test_each_corner_in_its_own_row(self):
+        text = datasheet.disturbances(self.RUN, "a test run")
+        self.assertIn("   * - ss_cold\n     - 0.44\n     - 0.62\n     - 2.2\n     - 210.6\n     - 1412\n", text)
+        self.assertIn("   * - ff_hot\n     - 0.31\n     - 0.83\n     - 4.1\n     - 80.3\n     - 1802\n", text)
+        self.assertIn("from a test run.", text)
+
+    def test_missing_step_row_fails(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.disturbances(CASES / "disturbances/run_no_step", "x")
+
+    def test_missing_run_supply_fails(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.disturbances(CASES / "disturbances/run_no_supply", "x")
+
+
 class Agreement(unittest.TestCase):
     def test_rows_in_file_order(self):
         points = datasheet.read_agreement(CASES / "model/agreement.txt")
