@@ -13,7 +13,7 @@ VMUXDD vdd vdd_mux 0
 * CORE, LINES AND RECEIVERS
 * The mux sees its real sources: the receivers' replicas at the far end of the
 * return lines, and the fan-out's RR replica behind its own RREN switch.
-XCORE vdd 0 pd trimlo trimlo trimlo trimlo trimhi rren rren_b rdy out0 out1 out2 out3 out4 out5 rr alc_core
+XCORE vdd 0 pd trimlo trimlo trimlo trimlo trimhi rdy out0 out1 out2 out3 out4 out5 rr alc_core
 XPDTIE 0 0 vdd vdd pd_high pd sky130_fd_sc_hd__conb_1
 XTRIMTIE 0 0 vdd vdd trimhi trimlo sky130_fd_sc_hd__conb_1
 XRDY rdy 0 0 vdd vdd rdy_logic sky130_fd_sc_hd__buf_2

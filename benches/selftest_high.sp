@@ -19,7 +19,7 @@ XPDTIE 0 0 vsup vsup pd_high pd sky130_fd_sc_hd__conb_1
 * FAULT ON BRANCH 2
 * A second, bench-only core tracks the corner. Its branch 0 is mirrored down
 * to about 31% by length and added into IN2 by a pfet mirror.
-XCORE2 vsup 0 pd2 trimlo2 trimlo2 trimlo2 trimlo2 trimhi2 rren2 rren2_b rdy2 extra0 extra1 extra1 extra1 extra1 extra1 rr2 alc_core
+XCORE2 vsup 0 pd2 trimlo2 trimlo2 trimlo2 trimlo2 trimhi2 rdy2 extra0 extra1 extra1 extra1 extra1 extra1 rr2 alc_core
 XTIE2 0 0 vsup vsup rren2_b rren2 sky130_fd_sc_hd__conb_1
 XPDTIE2 0 0 vsup vsup pd2_high pd2 sky130_fd_sc_hd__conb_1
 XTRIMTIE2 0 0 vsup vsup trimhi2 trimlo2 sky130_fd_sc_hd__conb_1

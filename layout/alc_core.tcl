@@ -84,7 +84,6 @@ device pinject p 0.42 4
 device pinv p 0.42 2
 device pbuf p 1 1
 device phold p 0.42 1
-device pswitch p 2 0.15
 device npair n 12 6
 device nself n 32 2
 device nleak n 0.42 16
@@ -99,17 +98,20 @@ cellname create alc_core
 load alc_core
 
 # FAN-OUT ARRAY
-# Seven groups of five units (branches 0 to 5, then the replica), one unit of
-# each group in every row and each group's columns summing to the centre
-# column, with a dummy column at each end.
+# Six groups of five units, one unit of each branch in every row and each
+# group's columns summing to the centre column, with a dummy column at each
+# end. The centre column holds the replica's one unit in the middle row and
+# dummies in the others, whose gate lines are split there.
 set pitch [expr {2 * [g punit rx]}]
 set rowpitch 4.6
+set centre 3
+set rrrow 2
 set fanrows {
-    {1 0 6 2 3 4 5}
-    {0 1 2 3 4 5 6}
-    {3 4 5 6 0 1 2}
-    {6 4 2 0 5 3 1}
-    {5 6 0 4 3 2 1}
+    {0 1 2 4 5 6}
+    {0 1 2 5 6 4}
+    {5 1 6 0 2 4}
+    {5 6 1 4 2 0}
+    {5 6 4 2 0 1}
 }
 set yfan 16.98
 set trackpitch 0.64
@@ -133,14 +135,22 @@ for {set row 0} {$row < 5} {incr row} {
         jumper punit $xb $y 1
         via via1 $xb [expr {$y + 0.5}]
     }
-    gate_line punit $y $pitch [expr {7 * $pitch}]
+    set xmiddle [expr {($centre + 1) * $pitch}]
+    if {$row == $rrrow} {
+        gate_line punit $y $pitch [expr {7 * $pitch}]
+    } else {
+        dummy punit $xmiddle $y
+        hwire m1 [expr {$y + [g punit gy]}] [expr {$pitch - [g punit gx]}] [expr {$xmiddle - $pitch + [g punit gx]}]
+        hwire m1 [expr {$y + [g punit gy]}] [expr {$xmiddle + $pitch - [g punit gx]}] [expr {7 * $pitch + [g punit gx]}]
+    }
     foreach column {1 7} {
         gate_via punit [expr {$column * $pitch}] $y
     }
 
     # Drain of each unit to its group's track, and on to its cascode
     set groups [lindex $fanrows $row]
-    for {set group 0} {$group < 7} {incr group} {
+    if {$row == $rrrow} {lappend groups $centre}
+    for {set group 0} {$group < [llength $groups]} {incr group} {
         set column [expr {[lindex $groups $group] + 1}]
         set side [expr {$column % 2 ? 1 : -1}]
         set xd [strip punit [expr {$column * $pitch}] $side]
@@ -156,14 +166,15 @@ for {set row 0} {$row < 5} {incr row} {
     }
 
     # Cascodes, one column per group
-    for {set group 0} {$group < 7} {incr group} {
+    set last [expr {[llength $groups] - 1}]
+    for {set group 0} {$group <= $last} {incr group} {
         set x [expr {$xcasc + $group * $cascpitch}]
         place pcasc $x $y
         via via1 [strip pcasc $x 1] $y
         mcon $x [expr {$y + [g pcasc ry]}] 0.5 0.17
     }
-    gate_line pcasc $y $xcasc [expr {$xcasc + 6 * $cascpitch}]
-    foreach group {0 6} {
+    gate_line pcasc $y $xcasc [expr {$xcasc + $last * $cascpitch}]
+    foreach group [list 0 $last] {
         gate_via pcasc [expr {$xcasc + $group * $cascpitch}] $y
     }
     set xcvdd [expr {$xcasc + 6 * $cascpitch + 3.2}]
@@ -314,14 +325,11 @@ set xinjectswitch 97.5
 set xinject 102.5
 set xinv 109.0
 set xbuf 115.0
-set xswitch 166.0
 place pdet $xdet $yp
 place phold $xinjectswitch $yp
 place pinject $xinject $yp
 place pinv $xinv $yp
 place pbuf $xbuf $yp
-place pswitch $xswitch $yp
-gate_pads pswitch $xswitch $yp
 foreach {name x} [list pdet $xdet phold $xinjectswitch pinv $xinv pbuf $xbuf] {
     supply_tie $name $x $yp -1 $yvdd
 }
@@ -343,20 +351,13 @@ gate_via phold $xinjectswitch $yp -1
 vwire m2 $xinjectswitch [expr {$yp - [g phold gy]}] $chpd
 via via2 $xinjectswitch $chpd
 
-# RR switch
-set xrri [strip_via pswitch $xswitch $yp -1]
-set xrr [strip_via pswitch $xswitch $yp 1]
-gate_via pswitch $xswitch $yp 1
-vwire m2 $xswitch [expr {$yp + [g pswitch gy]}] -5.6
-via via2 $xswitch -5.6
-hwire m3 -5.6 $xswitch 177
-port RREN_B m3 176 -5.77 177 -5.43
-ring_tie pswitch $xswitch $yp 1 0.6 $yvdd
+# RR down the right side to its port
+set xrr 166.45
 set xrrout [strip pcasc $xcascright 1]
 vwire m2 $xrrout $chdetb [expr {$yfan - 0.3}]
 via via2 $xrrout $chdetb
-hwire m3 $chdetb $xrri $xrrout
-via via2 $xrri $chdetb
+hwire m3 $chdetb $xrr $xrrout
+via via2 $xrr $chdetb
 
 # WELL
 rect nwell -17.7 -11.3 175.0 [expr {$yfan + 4 * $rowpitch + 2.4}]
@@ -366,9 +367,7 @@ set yport -20.5
 place nleak [expr {$xdetnet - [g nleak sd]}] $yn
 place ninv $xinv $yn
 place nbuf $xbuf $yn
-place nbuf $xswitch $yn
 gate_pads nbuf $xbuf $yn
-gate_pads nbuf $xswitch $yn
 set xleak [expr {$xdetnet - [g nleak sd]}]
 supply_tie nleak $xleak $yn -1 $yvss
 diode_strap nleak $xleak $yn -1
@@ -398,20 +397,8 @@ hwire m2 $yn [strip_via nbuf $xbuf $yn 1] $xrdy
 vwire m2 $xrdy $yp $yport
 port RDY m2 [expr {$xrdy - 0.13}] $yport [expr {$xrdy + 0.13}] [expr {$yport + 0.5}]
 
-strip_via nbuf $xswitch $yn -1
-strip_via nbuf $xswitch $yn 1
-vwire m2 $xrri $yp $yn
-vwire m2 $xrr $yp $yport
+vwire m2 $xrr $chdetb $yport
 port RR m2 [expr {$xrr - 0.13}] $yport [expr {$xrr + 0.13}] [expr {$yport + 0.5}]
-gate_via nbuf $xswitch $yn -1
-vwire m2 $xswitch [expr {$yn - [g nbuf gy]}] $yport
-port RREN m2 [expr {$xswitch - 0.13}] $yport [expr {$xswitch + 0.13}] [expr {$yport + 0.5}]
-set yt [expr {$yn + [g nbuf ry]}]
-mcon $xswitch $yt 0.5 0.17
-hwire m1 $yt [expr {$xswitch - 1.1}] $xswitch
-via via1 [expr {$xswitch - 1.0}] $yt
-vwire m2 [expr {$xswitch - 1.0}] $yt $yvss
-via via2 [expr {$xswitch - 1.0}] $yvss
 
 # Injector stop and loop tie
 # Two nfets in the nfet row's free stretch under the injector, both gated by

@@ -1,4 +1,4 @@
-.subckt alc_fanout VDD VSS PB PC RREN RREN_B OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 RR
+.subckt alc_fanout VDD PB PC OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 RR
 
 * BRANCH 0
 XU0A NS0A PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 32 um2 unit, 50 nA, 0.6% branch sigma
@@ -73,19 +73,10 @@ XU5E NS5E PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.
 XC5E OUT5 PC NS5E VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE REPLICA
-* Switched at the cascode drain, never at PB: the gates stay on PB, so
-* enabling RR moves no charge on the branches' bias.
-XURA NSRA PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCRA RRI PC NSRA VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XURB NSRB PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCRB RRI PC NSRB VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XURC NSRC PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCRC RRI PC NSRC VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XURD NSRD PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCRD RRI PC NSRD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XURE NSRE PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCRE RRI PC NSRE VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN RR RREN RRI VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ passes RR below mid-rail
-XSP RR RREN_B RRI VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wide, carries RR into TP at 0.9 V
+* One unit of the branch, always on, a fifth of a branch into RR. Nothing
+* that a self-test switches hangs on PB or PC, since the window steers RR
+* between its own diodes.
+XURA NSRA PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the branch unit, in the array's centre
+XCRA RR PC NSRA VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends alc_fanout

@@ -8,7 +8,7 @@
 + RDY ABOVE_LO ABOVE_HI FAR0 FAR1 FAR2 FAR3 FAR4 FAR5 IN0 IN1 IN2 IN3 IN4 IN5 TP
 
 * CORE
-XCORE VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RREN RREN_B RDY OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 RR alc_core
+XCORE VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RDY OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 RR alc_core
 
 * LINES TO THE CONSUMERS
 * FARk is the line's far end. The consumer joins it to INk, so a testbench

@@ -80,11 +80,12 @@ VSUP vsup 0 {vdd}
 RSUP vsup vdd 2
 
 * CORE, LINES AND RECEIVERS
-XCORE vdd 0 pd trim0 trim1 trim2 trim3 trim4 rren rren_b rdy out0 out1 out2 out3 out4 out5 rr alc_core
-XTIE 0 0 vdd vdd rren_b rren sky130_fd_sc_hd__conb_1
+XCORE vdd 0 pd trim0 trim1 trim2 trim3 trim4 rdy out0 out1 out2 out3 out4 out5 rr alc_core
 XPDTIE 0 0 vdd vdd pd_high pd sky130_fd_sc_hd__conb_1
 XRDY rdy 0 0 vdd vdd rdy_logic sky130_fd_sc_hd__buf_2
 CRDY rdy_logic 0 5f
+XRRLOWER rrmid rr 0 0 sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRRUPPER rr rr rrmid 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XL0 out0 far0 0 alc_line
 XL1 out1 far1 0 alc_line
 XL2 out2 far2 0 alc_line
