@@ -254,18 +254,20 @@ foreach x [list 0 [expr {8 * $pitch}] $pitch [expr {7 * $pitch}]] {
 foreach x [list $pitch [expr {7 * $pitch}]] {
     vwire m2 $x $ybottom [expr {$yfan + 4 * $rowpitch + [g punit gy]}]
 }
-set chpl -11.2
+set chpl -12.0
 vwire m2 [expr {2 * $pitch}] $chpl [expr {$yleg + [g punit gy]}]
 via via2 [expr {2 * $pitch}] $chpl
 vwire m2 [expr {6 * $pitch}] [g punit gy] [expr {2 * 2 * [g punit ry] + [g punit gy]}]
 
 # BIAS AND START-UP PFETS
 # One row under the diode and leg, inside the same well. The channel below
-# carries the nets down to the nfets on metal3.
+# carries the nets down to the nfets on metal3. PB takes the top track,
+# with PL under it, since a supply step reaches the branches through PB's
+# capacitance to SU and the other nets that do not follow VDD.
 set yp -8.0
 set yvdd -2.6
 set ypc -3.5
-set chpb -12.0
+set chpb -11.2
 set chsu -12.8
 set chdet -13.6
 set chdetb -14.4

@@ -210,5 +210,54 @@ class PowerDown(DeckMeasureCase):
         self.assertVoided("powerdown_not_running.sp")
 
 
+class SupplyStep(DeckMeasureCase):
+    # Each case settles at its new level from 350 us to 400 us, so the deviation is against that.
+
+    def test_overshoot_on_branch_1(self):
+        self.assertAlmostEqual(self.figures("step_branch1_worst.sp")["step_pct"][0], 12.0, delta=0.01)
+
+    def test_dip_on_branch_4(self):
+        self.assertAlmostEqual(self.figures("step_branch4_worst.sp")["step_pct"][0], 15.0, delta=0.01)
+
+    def test_level_before_the_step_counts(self):
+        self.assertAlmostEqual(self.figures("step_level_change.sp")["step_pct"][0], 4.1667, delta=0.1)
+
+    def test_second_step_keeps_nothing_of_the_first(self):
+        figures = self.figures("step_two_steps.sp")
+        self.assertAlmostEqual(figures["first"][0], 8.0, delta=0.01)
+        self.assertAlmostEqual(figures["second"][0], 2.0, delta=0.01)
+
+    def test_window_past_end_voids_run(self):
+        self.assertVoided("step_window_outside.sp")
+
+    def test_missing_ammeter_voids_run(self):
+        self.assertVoided("step_missing_ammeter.sp")
+
+
+class Brownout(DeckMeasureCase):
+    # The supply returns at 120 us in every case.
+
+    def test_branch_2_last_branch_5_highest(self):
+        figures = self.figures("brownout_branch2_last.sp")
+        self.assertAlmostEqual(figures["brownout_us"][0], 180.0, delta=0.1)
+        self.assertAlmostEqual(figures["brownout_peak_pct"][0], 130.0, delta=0.05)
+
+    def test_branch_0_last_branch_3_highest(self):
+        figures = self.figures("brownout_branch0_last.sp")
+        self.assertAlmostEqual(figures["brownout_us"][0], 130.0, delta=0.1)
+        self.assertAlmostEqual(figures["brownout_peak_pct"][0], 115.0, delta=0.05)
+
+    def test_branches_that_stay_in_band(self):
+        figures = self.figures("brownout_in_band.sp")
+        self.assertEqual(figures["brownout_us"][0], 0.0)
+        self.assertAlmostEqual(figures["brownout_peak_pct"][0], 104.0, delta=0.05)
+
+    def test_window_past_end_voids_run(self):
+        self.assertVoided("brownout_window_outside.sp")
+
+    def test_branch_that_never_returns_voids_run(self):
+        self.assertVoided("brownout_no_restart.sp")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,0 +1,21 @@
+brownout: no branch leaves the 10% band, branch 4 dips to 240 nA and rises to 260 nA
+I0 0 n0 PWL(0 250n)
+I1 0 n1 PWL(0 250n)
+I2 0 n2 PWL(0 250n)
+I3 0 n3 PWL(0 250n)
+I4 0 n4 PWL(0 250n 100u 250n 110u 240n 150u 260n 200u 250n)
+I5 0 n5 PWL(0 250n)
+VB0 n0 0 0
+VB1 n1 0 0
+VB2 n2 0 0
+VB3 n3 0 0
+VB4 n4 0 0
+VB5 n5 0 0
+.control
+tran 0.1u 1m
+set return_at = 120u
+set final_from = 900u
+set final_to = 1m
+.endc
+.include benches/measure/brownout.spice
+.end
