@@ -38,9 +38,9 @@ RMSEL2 msel2_s msel2 1k
 
 * COMPARATOR
 * Every branch inside the window, except slot 3 of the second run, which
-* reads above_hi high from 1400 us to 1470 us.
+* reads above_hi high from 1440 us to 1510 us.
 VLO lo_s 0 pwl 0 0 10u {vdd}
-VHI hi_s 0 pwl 0 0 1400u 0 1400.005u {vdd} 1470u {vdd} 1470.005u 0
+VHI hi_s 0 pwl 0 0 1440u 0 1440.005u {vdd} 1510u {vdd} 1510.005u 0
 RLO lo_s above_lo 1k
 RHI hi_s above_hi 1k
 
@@ -50,7 +50,7 @@ XPDTIE vss vss vdd vdd pd_high pd sky130_fd_sc_hd__conb_1
 * DUT
 XDUT vdd vss clk start msel0 msel1 msel2 rdy pd above_lo above_hi
 + pass0 pass1 pass2 pass3 pass4 pass5 sel0 sel1 sel2 sel3 sel4 sel5 sel6
-+ tpen cmpen rren rren_b wen alc_logic
++ tpen cmpen rren_b wen hen alc_logic
 
 * LOADS
 CP0 pass0 0 50f
@@ -68,14 +68,14 @@ CS5 sel5 0 50f
 CS6 sel6 0 50f
 CTP tpen 0 50f
 CCMP cmpen 0 50f
-CRR rren 0 50f
 CRRB rren_b 0 50f
 CWEN wen 0 50f
+CHEN hen 0 50f
 
 .control
-save v(start) v(tpen) v(cmpen) v(rren) v(wen) v(pass0) v(pass1) v(pass2) v(pass3) v(pass4) v(pass5)
+save v(start) v(tpen) v(cmpen) v(hen) v(wen) v(pass0) v(pass1) v(pass2) v(pass3) v(pass4) v(pass5)
 save v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(rren_b)
-tran 100n 1.68m
+tran 100n 1.72m
 
 let half = vdd/2
 
@@ -93,7 +93,7 @@ echo "early_pass = $&early_pass"
 let passed = 0
 let i = 0
 repeat 6
-  meas tran level find v(pass$&i) at=1000u
+  meas tran level find v(pass$&i) at=1010u
   let passed = passed + (level gt half)
   let i = i + 1
 end
@@ -113,18 +113,18 @@ echo "cleared = $&cleared"
 let fault_passed = 0
 let i = 0
 repeat 6
-  meas tran level find v(pass$&i) at=1670u
+  meas tran level find v(pass$&i) at=1710u
   let fault_passed = fault_passed + (level gt half)
   let i = i + 1
 end
-meas tran level find v(pass3) at=1670u
+meas tran level find v(pass3) at=1710u
 let fault_caught = (level lt half) and (fault_passed eq 5)
 echo "fault_passed = $&fault_passed"
 echo "fault_caught = $&fault_caught"
 
 * TPEN AND CMPEN OVERLAP
 let both = (v(tpen) gt half) and (v(cmpen) gt half)
-meas tran overlap_s integ both from=0 to=1.68m
+meas tran overlap_s integ both from=0 to=1.72m
 let overlap_ns = overlap_s*1e9
 echo "overlap_ns = $&overlap_ns"
 .endc

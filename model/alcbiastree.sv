@@ -27,19 +27,22 @@ module alcbiastree #(
   output logic       cmp_en,
   output logic       rr_en,
   output logic       win_en,
+  output logic       hold_en,
   output logic       above_lo,
   output logic       above_hi
 );
+
+  localparam real RR_SCALE = 5.0;  // branch units against RR's one
 
   // PARAMETERS
   // Defaults are the fit at the typical corner (tt, 1.8 V, 27 C) made by
   // the model bench of "signoff run signoff/alcbiastree.toml" on the working
   // tree of the commit that added the start-up's loop tie, with every analog
-  // cell extracted. window_tau_us is not
+  // cell extracted. window_tau_us and hold_tau_us are not
   // fitted. The model bench passes each corner's fit as plusargs of the same
   // names.
   real branch_na [6];
-  real rr_na;             // reference replica, five units like a branch
+  real rr_na;             // reference replica, one unit, a fifth of a branch
   real line_per_v;        // s in I0 (1 + s (VDD - 1.8))
   real vdd_min;           // the reference stops below this supply
   real start_delay_us;    // from VDD above vdd_min to the first branch current
@@ -47,10 +50,13 @@ module alcbiastree #(
   real rdy_delay_us;      // from VDD above vdd_min to RDY
   real copy_gain;         // replica against the branch it copies
   real rr_copy_gain;      // RR at the test pin against RR at the window
-  real window_lo;         // thresholds as ratios of RR
+  real window_lo;         // thresholds as ratios of RR_SCALE RR
   real window_hi;
   real window_tau_us;     // settling of the observed current at the comparator
-  real supply_na;
+  real supply_na;         // idle, RR into the window's dummy diode included
+  real window_na;         // window's own bias while enabled
+  real hold_gain;         // hold current against the replica currents it holds
+  real hold_tau_us;       // the holds' ramp
   real pd_tau_us;         // decay of every current in power-down
   real trim_step;         // a in g = 1 + a (TRIM - 16) + b (TRIM - 16)^2
   real trim_bow;          // b
@@ -59,7 +65,7 @@ module alcbiastree #(
     real value;
 
     branch_na      = '{247.60, 247.60, 247.60, 247.60, 247.60, 247.60};
-    rr_na          = 247.63;
+    rr_na          = 49.52;
     line_per_v     = 0.018039;
     vdd_min        = 1.1019;
     start_delay_us = 42.11;
@@ -70,7 +76,10 @@ module alcbiastree #(
     window_lo      = 0.85703;
     window_hi      = 1.14352;
     window_tau_us  = 5.0;
-    supply_na      = 140.30;
+    supply_na      = 190.0;
+    window_na      = 0.0;
+    hold_gain      = 1.0;
+    hold_tau_us    = 20.0;
     pd_tau_us      = 0.0268;
     trim_step      = 0.014606;
     trim_bow       = 2.80e-5;
@@ -92,6 +101,9 @@ module alcbiastree #(
     void'($value$plusargs("window_hi=%f", window_hi));
     void'($value$plusargs("window_tau_us=%f", window_tau_us));
     void'($value$plusargs("supply_na=%f", supply_na));
+    void'($value$plusargs("window_na=%f", window_na));
+    void'($value$plusargs("hold_gain=%f", hold_gain));
+    void'($value$plusargs("hold_tau_us=%f", hold_tau_us));
     void'($value$plusargs("pd_tau_us=%f", pd_tau_us));
     void'($value$plusargs("trim_step=%f", trim_step));
     void'($value$plusargs("trim_bow=%f", trim_bow));
@@ -116,6 +128,7 @@ module alcbiastree #(
   real  branch [6];
   real  rr;
   real  observed;
+  real  held;         // the holds' ramp, 0 to 1
   real  window_on_ns;
   logic reference_on;
 
@@ -123,6 +136,7 @@ module alcbiastree #(
     branch       = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
     rr           = 0.0;
     observed     = 0.0;
+    held         = 0.0;
     window_on_ns = 0.0;
     rdy          = 1'b0;
     above_lo     = 1'b0;
@@ -140,7 +154,7 @@ module alcbiastree #(
   endfunction
 
   always begin
-    real line, gain, tau, target, scale, seen, rr_target;
+    real line, gain, tau, target, scale, seen, unselected;
 
     #(STEP_NS);
     reference_on = powered && $realtime - good_since_ns >= start_delay_us * 1000.0;
@@ -155,8 +169,8 @@ module alcbiastree #(
       branch[k] = settle(branch[k], target, tau);
     end
 
-    rr_target = reference_on && rr_en ? rr_na * gain * line : 0.0;
-    rr        = settle(rr, rr_target, tau);
+    rr   = settle(rr, reference_on ? rr_na * gain * line : 0.0, tau);
+    held = settle(held, hold_en ? 1.0 : 0.0, hold_tau_us);
 
     // observed current at the window, or at the test pin
     seen = 0.0;
@@ -176,8 +190,9 @@ module alcbiastree #(
     if (tp_en) tp_na = sel[6] ? -rr * rr_copy_gain : seen;
 
     // WINDOW COMPARATOR
-    // Both outputs read high until the comparator has settled after its
-    // enable, as in the circuit, so a slot sampled too early fails.
+    // The window scales RR up to a branch's five units. Both outputs read
+    // high until the comparator has settled after its enable, as in the
+    // circuit, so a slot sampled too early fails.
     if (!win_en) begin
       above_lo = 1'b0;
       above_hi = 1'b0;
@@ -185,15 +200,21 @@ module alcbiastree #(
       above_lo = 1'b1;
       above_hi = 1'b1;
     end else begin
-      above_lo = observed > window_lo * rr;
-      above_hi = observed > window_hi * rr;
+      above_lo = observed > window_lo * RR_SCALE * rr;
+      above_hi = observed > window_hi * RR_SCALE * rr;
     end
 
     // SUPPLY
     // Steps with the supply detector as at power-up, and decays with the
-    // branches in power-down.
+    // branches in power-down. During a run the holds carry the unselected
+    // replicas' currents and the window the selected one.
+    unselected = 0.0;
+    for (int k = 0; k < 6; k++)
+      if (!sel[k]) unselected += branch[k] * copy_gain;
+
     if (powered)
-      idd_na = supply_na * gain * line;
+      idd_na = supply_na * gain * line + (win_en ? window_na * gain * line : 0.0)
+               + held * hold_gain * unselected + (cmp_en ? observed : 0.0);
     else if (supply_good)
       idd_na = settle(idd_na, 0.0, pd_tau_us);
     else
@@ -217,7 +238,8 @@ module alcbiastree #(
     .tp_en    (tp_en),
     .cmp_en   (cmp_en),
     .rr_en    (rr_en),
-    .win_en   (win_en)
+    .win_en   (win_en),
+    .hold_en  (hold_en)
   );
 
 endmodule

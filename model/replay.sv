@@ -14,7 +14,7 @@ module replay;
 
   real        out_na [6];
   real        tp_na, idd_na;
-  logic       rdy, tp_en, cmp_en, rr_en, win_en, above_lo, above_hi;
+  logic       rdy, tp_en, cmp_en, rr_en, win_en, hold_en, above_lo, above_hi;
   logic [5:0] pass;
   logic [6:0] sel;
 
@@ -42,6 +42,7 @@ module replay;
     .cmp_en      (cmp_en),
     .rr_en       (rr_en),
     .win_en      (win_en),
+    .hold_en     (hold_en),
     .above_lo    (above_lo),
     .above_hi    (above_hi)
   );

@@ -13,11 +13,12 @@ module alc_selftest (
   output logic [6:0] sel,
   output logic       tp_en,
   output logic       cmp_en,
-  output logic       rr_en,
-  output logic       win_en
+  output logic       rr_en,      // RR away from the window's dummy diode
+  output logic       win_en,
+  output logic       hold_en     // holds on the unselected RET lines
 );
 
-  localparam logic [2:0] WARM_LAST   = 3'd3;  // four warm-up cycles
+  localparam logic [2:0] WARM_LAST   = 3'd7;  // eight warm-up cycles, the holds' ramp
   localparam logic [2:0] SLOT_SAMPLE = 3'd6;  // last two cycles of a slot
   localparam logic [2:0] SLOT_LAST   = 3'd7;  // eight cycles a slot
   localparam logic [2:0] FINAL_SLOT  = 3'd5;  // six slots
@@ -25,7 +26,7 @@ module alc_selftest (
   typedef enum logic [2:0] {
     OBSERVE,  // decoder drives the switches
     ENTER,    // all open before the run
-    WARM,     // window comparator and reference warm up
+    WARM,     // window comparator and the holds settle
     SLOT,     // one branch on the comparator
     DONE,     // pass bits held until start falls
     LEAVE     // all open before the decoder takes over
@@ -167,14 +168,15 @@ module alc_selftest (
   // before it is decoded, which opens every switch for one cycle between
   // codes and hides codes skewed by the synchroniser.
   logic [6:0] sel_next;
-  logic       tp_next, cmp_next, rr_next, win_next;
+  logic       tp_next, cmp_next, rr_next, win_next, hold_next;
 
   always_comb begin
-    sel_next = '0;
-    tp_next  = 1'b0;
-    cmp_next = 1'b0;
-    rr_next  = 1'b0;
-    win_next = 1'b0;
+    sel_next  = '0;
+    tp_next   = 1'b0;
+    cmp_next  = 1'b0;
+    rr_next   = 1'b0;
+    win_next  = 1'b0;
+    hold_next = 1'b0;
 
     case (state_next)
       OBSERVE:
@@ -185,8 +187,9 @@ module alc_selftest (
         end
 
       WARM: begin
-        rr_next  = 1'b1;
-        win_next = 1'b1;
+        rr_next   = 1'b1;
+        win_next  = 1'b1;
+        hold_next = 1'b1;
       end
 
       SLOT: begin
@@ -194,6 +197,7 @@ module alc_selftest (
         cmp_next            = 1'b1;
         rr_next             = 1'b1;
         win_next            = 1'b1;
+        hold_next           = 1'b1;
       end
 
       default: ;
@@ -202,17 +206,19 @@ module alc_selftest (
 
   always_ff @(posedge gclk or negedge reset_n)
     if (!reset_n) begin
-      sel    <= '0;
-      tp_en  <= 1'b0;
-      cmp_en <= 1'b0;
-      rr_en  <= 1'b0;
-      win_en <= 1'b0;
+      sel     <= '0;
+      tp_en   <= 1'b0;
+      cmp_en  <= 1'b0;
+      rr_en   <= 1'b0;
+      win_en  <= 1'b0;
+      hold_en <= 1'b0;
     end else begin
-      sel    <= sel_next;
-      tp_en  <= tp_next;
-      cmp_en <= cmp_next;
-      rr_en  <= rr_next;
-      win_en <= win_next;
+      sel     <= sel_next;
+      tp_en   <= tp_next;
+      cmp_en  <= cmp_next;
+      rr_en   <= rr_next;
+      win_en  <= win_next;
+      hold_en <= hold_next;
     end
 
   // CLOCK GATE

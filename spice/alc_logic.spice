@@ -1,6 +1,6 @@
 .subckt alc_logic VDD VSS CLK START MSEL0 MSEL1 MSEL2 RDY PD ABOVE_LO ABOVE_HI
 + PASS0 PASS1 PASS2 PASS3 PASS4 PASS5 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
-+ TPEN CMPEN RREN RREN_B WEN
++ TPEN CMPEN RREN_B WEN HEN
 
 * INPUT BUFFERS
 * The buffers square up slow analog edges (RDY ramps over tens of us)
@@ -22,20 +22,21 @@ AIN [clk_b rdy_b pd_b start_b msel2_b msel1_b msel0_b lo_b hi_b]
 * SEQUENCER
 * d_cosim takes the module's ports in declaration order, inputs first, and
 * a vector port bit by bit from its MSB, so msel is listed 2, 1, 0 and the
-* outputs pass 5 down to 0, then sel 6 down to 0.
+* outputs pass 5 down to 0, then sel 6 down to 0, then tp_en, cmp_en,
+* rr_en, win_en and hold_en.
 ASEQ [clk_d rdy_d pd_d start_d msel2_d msel1_d msel0_d lo_d hi_d]
 + [pass5_d pass4_d pass3_d pass2_d pass1_d pass0_d
 + sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
-+ tpen_d cmpen_d rren_d wen_d] alc_seq
++ tpen_d cmpen_d rren_d wen_d hen_d] alc_seq
 .model alc_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/alc_selftest.vvp"]
 
 * OUTPUT BRIDGES
 AOUT [pass0_d pass1_d pass2_d pass3_d pass4_d pass5_d
 + sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d
-+ tpen_d cmpen_d rren_d wen_d]
++ tpen_d cmpen_d rren_d wen_d hen_d]
 + [pass0_a pass1_a pass2_a pass3_a pass4_a pass5_a
 + sel0_a sel1_a sel2_a sel3_a sel4_a sel5_a sel6_a
-+ tpen_a cmpen_a rren_a wen_a] alc_dac
++ tpen_a cmpen_a rren_a wen_a hen_a] alc_dac
 .model alc_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=5n t_fall=5n
 
@@ -55,8 +56,8 @@ XOSEL5  sel5_a  VSS VSS VDD VDD SEL5  sky130_fd_sc_hd__buf_2
 XOSEL6  sel6_a  VSS VSS VDD VDD SEL6  sky130_fd_sc_hd__buf_2
 XOTPEN  tpen_a  VSS VSS VDD VDD TPEN  sky130_fd_sc_hd__buf_2
 XOCMPEN cmpen_a VSS VSS VDD VDD CMPEN sky130_fd_sc_hd__buf_2
-XORREN  rren_a  VSS VSS VDD VDD RREN  sky130_fd_sc_hd__buf_2
-XOWEN   wen_a   VSS VSS VDD VDD WEN   sky130_fd_sc_hd__buf_2
 XORRENB rren_a  VSS VSS VDD VDD RREN_B sky130_fd_sc_hd__inv_2
+XOWEN   wen_a   VSS VSS VDD VDD WEN   sky130_fd_sc_hd__buf_2
+XOHEN   hen_a   VSS VSS VDD VDD HEN   sky130_fd_sc_hd__buf_2
 
 .ends alc_logic

@@ -14,7 +14,7 @@ module alc_selftest_reset_tb;
   logic       above_lo, above_hi;
   logic [5:0] pass;
   logic [6:0] sel;
-  logic       tp_en, cmp_en, rr_en, win_en;
+  logic       tp_en, cmp_en, rr_en, win_en, hold_en;
 
   alc_selftest dut (
     .clk      (clk),
@@ -29,11 +29,12 @@ module alc_selftest_reset_tb;
     .tp_en    (tp_en),
     .cmp_en   (cmp_en),
     .rr_en    (rr_en),
-    .win_en   (win_en)
+    .win_en   (win_en),
+    .hold_en  (hold_en)
   );
 
-  logic [17:0] outputs;
-  assign outputs = {pass, sel, tp_en, cmp_en, rr_en, win_en};
+  logic [18:0] outputs;
+  assign outputs = {pass, sel, tp_en, cmp_en, rr_en, win_en, hold_en};
 
   int failures = 0;
 
@@ -113,6 +114,24 @@ module alc_selftest_reset_tb;
     pd = level;
   endtask
 
+  // After a run has ended, the clock gate must stay closed for twenty cycles
+  // with the holds, the window and RR's steering off at every edge.
+  task automatic closed_idle(input string when);
+    gated_edges = 0;
+    repeat (20) begin
+      @(posedge clk);
+      #0.001;
+      check(!hold_en && !win_en && !rr_en,
+            $sformatf("%s: hold %b, win %b, rr %b", when, hold_en, win_en, rr_en));
+    end
+    check(gated_edges == 0, $sformatf("%s: %0d gated edges", when, gated_edges));
+  endtask
+
+  task automatic run_under_way(input string when);
+    check(hold_en && win_en && rr_en, $sformatf("%s: no run under way (hold %b, win %b, rr %b)",
+                                                when, hold_en, win_en, rr_en));
+  endtask
+
   // A whole fault-free run from start low, ending with start low.
   task automatic clean_run(input string when);
     between_edges;
@@ -133,6 +152,7 @@ module alc_selftest_reset_tb;
   int release_run = 0;
   int release_no_run = 0;
   int runs_seen = 0;
+  int  end_cycles [3] = '{6, 14, 56};  // warm-up, slot 0, slot 5
   real pd_offsets_ns [12] = '{-80000.0, -50000.0, -30000.0, -20000.0, -10000.0, -5000.0, -1.0, 0.0, 1.0,
                               5000.0, 10000.0, 20000.0};
 
@@ -212,6 +232,67 @@ module alc_selftest_reset_tb;
     rdy = 1'b1;
     cycles(80);
     all_low("start still high after reset in a run");
+
+    // ENDS OF A RUN
+    // DONE with start held high, then OBSERVE after LEAVE with msel 7.
+    between_edges;
+    start = 1'b0;
+    cycles(5);
+    between_edges;
+    start = 1'b1;
+    cycles(RUN_CYCLES + 8);
+    check(pass === 6'h3f, $sformatf("run with start held high passed %b", pass));
+    closed_idle("DONE with start held high");
+    between_edges;
+    start = 1'b0;
+    cycles(8);
+    closed_idle("OBSERVE after LEAVE, msel 7");
+
+    // Start falling in the warm-up, the first slot and the last, msel 7.
+    foreach (end_cycles[index]) begin
+      between_edges;
+      start = 1'b1;
+      cycles(end_cycles[index]);
+      run_under_way($sformatf("%0d cycles from start", end_cycles[index]));
+      between_edges;
+      start = 1'b0;
+      cycles(8);
+      closed_idle($sformatf("start fell %0d cycles into a run", end_cycles[index]));
+    end
+
+    // Start falling in a slot with code 6 waiting: RR goes to the test pin
+    // and only the holds and the window go off.
+    between_edges;
+    start = 1'b1;
+    cycles(30);
+    run_under_way("code 6 waiting");
+    between_edges;
+    msel  = 3'd6;
+    start = 1'b0;
+    cycles(10);
+    check(sel == 7'h40 && tp_en && rr_en && !hold_en && !win_en && !cmp_en,
+          $sformatf("code 6 after a run: sel %b, tp %b, rr %b, hold %b, win %b", sel, tp_en, rr_en, hold_en,
+                    win_en));
+    ask_code(3'd7);
+    closed_idle("code 7 after code 6 served from a run");
+
+    // Power-down in the warm-up and in a slot. PD falls with start high, so
+    // nothing runs until start has been low, and arming takes one edge.
+    foreach (end_cycles[index]) begin
+      between_edges;
+      start = 1'b1;
+      cycles(end_cycles[index]);
+      run_under_way($sformatf("%0d cycles from start", end_cycles[index]));
+      set_pd(1'b1, 0);
+      closed_idle($sformatf("PD %0d cycles into a run", end_cycles[index]));
+      set_pd(1'b0, 0);
+      cycles(8);
+      closed_idle($sformatf("released from PD %0d cycles into a run, start high", end_cycles[index]));
+      between_edges;
+      start = 1'b0;
+      cycles(8);
+      closed_idle($sformatf("armed after PD %0d cycles into a run", end_cycles[index]));
+    end
 
     // POWER-DOWN WHILE IDLE
     // The gated clock stays stopped, and the release arms in one gated edge.

@@ -13,6 +13,8 @@ module alcbiastree_tb;
   localparam real PD_BRANCH_NA = 0.5;     // branch left in power-down
   localparam int  SETTLE_CYCLES = 30;     // release to a settled reference
   localparam real TRIM_ERROR  = 1e-3;     // current ratio against the gain table
+  localparam real RR_UNITS    = 5.0;      // a branch's units against RR's
+  localparam int  WARM_CYCLES = 8;        // holds on before the first slot
 
   real        vdd;
   logic       clk;
@@ -28,7 +30,7 @@ module alcbiastree_tb;
   logic       rdy;
   logic [5:0] pass;
   logic [6:0] sel;
-  logic       tp_en, cmp_en, rr_en, win_en;
+  logic       tp_en, cmp_en, rr_en, win_en, hold_en;
   logic       above_lo, above_hi;
 
   alcbiastree dut (
@@ -55,6 +57,7 @@ module alcbiastree_tb;
     .cmp_en      (cmp_en),
     .rr_en       (rr_en),
     .win_en      (win_en),
+    .hold_en     (hold_en),
     .above_lo    (above_lo),
     .above_hi    (above_hi)
   );
@@ -119,18 +122,22 @@ module alcbiastree_tb;
   always @(posedge win_en) runs_seen++;
 
   task automatic all_open(input string when);
-    check(sel == '0 && !tp_en && !cmp_en && !rr_en && !win_en,
-          $sformatf("%s: switches or enables left closed (sel %b, tp %b, cmp %b, rr %b, win %b)",
-                    when, sel, tp_en, cmp_en, rr_en, win_en));
+    check(sel == '0 && !tp_en && !cmp_en && !rr_en && !win_en && !hold_en,
+          $sformatf("%s: switches or enables left closed (sel %b, tp %b, cmp %b, rr %b, win %b, hold %b)",
+                    when, sel, tp_en, cmp_en, rr_en, win_en, hold_en));
   endtask
 
   // One self-test from start low. Returns the pass bits after the run and
   // the cycles from start rising until all six were set (0 if never). The
-  // comparator must see branches 0 to 5 in turn, eight cycles each.
+  // comparator must see branches 0 to 5 in turn, eight cycles each, and the
+  // holds, RR's steering and the window must be on from the warm-up to the
+  // end of the last slot and at no other cycle.
   task automatic self_test(output logic [5:0] result, output real taken);
     real        rise_ns;
     logic [6:0] slots [RUN_CYCLES + 16];
     int         slot_cycles;
+    int         run_cycles;
+    int         first_slot;
 
     between_edges;
     start = 1'b0;
@@ -140,12 +147,19 @@ module alcbiastree_tb;
     rise_ns     = $realtime;
     taken       = 0.0;
     slot_cycles = 0;
+    run_cycles  = 0;
+    first_slot  = -1;
 
     repeat (RUN_CYCLES + 16) begin
       @(posedge clk);
       #0.001;
       if (taken == 0.0 && pass == 6'h3f) taken = ($realtime - rise_ns) / PERIOD_NS;
+      check(hold_en == win_en && hold_en == rr_en,
+            $sformatf("hold %b, win %b and rr %b apart in a run", hold_en, win_en, rr_en));
+      check(!cmp_en || hold_en, "comparator on with the holds off");
+      if (hold_en) run_cycles++;
       if (cmp_en) begin
+        if (first_slot < 0) first_slot = run_cycles;
         slots[slot_cycles] = sel;
         slot_cycles++;
       end
@@ -153,6 +167,8 @@ module alcbiastree_tb;
 
     result = pass;
     check(slot_cycles == 48, $sformatf("comparator on for %0d cycles", slot_cycles));
+    check(run_cycles == WARM_CYCLES + 48, $sformatf("holds on for %0d cycles", run_cycles));
+    check(first_slot == WARM_CYCLES + 1, $sformatf("first slot in the holds' cycle %0d", first_slot));
     for (int cycle = 0; cycle < slot_cycles; cycle++)
       check(slots[cycle] == 7'd1 << (cycle / 8),
             $sformatf("slot cycle %0d on SEL %b", cycle, slots[cycle]));
@@ -167,7 +183,7 @@ module alcbiastree_tb;
     if (msel == 3'd7)
       all_open("after start fell");
     else
-      check(!cmp_en && !win_en, "comparator left on after start fell");
+      check(!cmp_en && !win_en && !hold_en, "comparator or holds left on after start fell");
   endtask
 
   // POWER-DOWN WATCH
@@ -300,7 +316,7 @@ module alcbiastree_tb;
     for (int code = 7; code >= 4; code -= 3) begin
       between_edges;
       start = 1'b1;
-      cycles(36);
+      cycles(40);
       check(pass == 6'b000111, $sformatf("pass %b three slots into a run", pass));
       check(cmp_en, "comparator off three slots into a run");
       seen = runs_seen;
@@ -321,8 +337,9 @@ module alcbiastree_tb;
     for (int code = 0; code < 6; code++) begin
       hold(code, HOLD_OBSERVE);
       ask_code(code);
-      check(sel == 7'd1 << code && tp_en && !cmp_en && !rr_en && !win_en,
-            $sformatf("code %0d: sel %b, tp %b, cmp %b, rr %b, win %b", code, sel, tp_en, cmp_en, rr_en, win_en));
+      check(sel == 7'd1 << code && tp_en && !cmp_en && !rr_en && !win_en && !hold_en,
+            $sformatf("code %0d: sel %b, tp %b, cmp %b, rr %b, win %b, hold %b", code, sel, tp_en, cmp_en, rr_en,
+                      win_en, hold_en));
       check(tp_na > 0.0 && magnitude(tp_na / out_na[code] - 1.0) < COPY_ERROR,
             $sformatf("code %0d: TP %0.2f nA against branch %0.2f nA", code, tp_na, out_na[code]));
     end
@@ -331,10 +348,11 @@ module alcbiastree_tb;
     between_edges;
     msel = 3'd6;
     cycles(20);
-    check(sel == 7'h40 && tp_en && !cmp_en && rr_en && !win_en,
-          $sformatf("code 6: sel %b, tp %b, cmp %b, rr %b, win %b", sel, tp_en, cmp_en, rr_en, win_en));
-    check(tp_na < 0.0 && magnitude(-tp_na / out_na[0] - 1.0) < COPY_ERROR,
-          $sformatf("code 6: TP %0.2f nA against RR near %0.2f nA", tp_na, out_na[0]));
+    check(sel == 7'h40 && tp_en && !cmp_en && rr_en && !win_en && !hold_en,
+          $sformatf("code 6: sel %b, tp %b, cmp %b, rr %b, win %b, hold %b", sel, tp_en, cmp_en, rr_en, win_en,
+                    hold_en));
+    check(tp_na < 0.0 && magnitude(-tp_na * RR_UNITS / out_na[0] - 1.0) < COPY_ERROR,
+          $sformatf("code 6: TP %0.2f nA against RR near %0.2f nA", tp_na, out_na[0] / RR_UNITS));
 
     ask_code(3'd7);
     all_open("code 7 after observing");
@@ -451,8 +469,8 @@ module alcbiastree_tb;
       between_edges;
       msel = 3'd6;
       cycles(20);
-      check(tp_na < 0.0 && magnitude(-tp_na / out_na[0] - 1.0) < COPY_ERROR,
-            $sformatf("code %0d: TP %0.2f nA against RR near %0.2f nA", trim, tp_na, out_na[0]));
+      check(tp_na < 0.0 && magnitude(-tp_na * RR_UNITS / out_na[0] - 1.0) < COPY_ERROR,
+            $sformatf("code %0d: TP %0.2f nA against RR near %0.2f nA", trim, tp_na, out_na[0] / RR_UNITS));
       ask_code(3'd7);
     end
     between_edges;

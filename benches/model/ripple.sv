@@ -16,7 +16,7 @@ module ripple;
 
   real        out_na [6];
   real        tp_na, idd_na;
-  logic       rdy, tp_en, cmp_en, rr_en, win_en, above_lo, above_hi;
+  logic       rdy, tp_en, cmp_en, rr_en, win_en, hold_en, above_lo, above_hi;
   logic [5:0] pass;
   logic [6:0] sel;
 
@@ -44,6 +44,7 @@ module ripple;
     .cmp_en      (cmp_en),
     .rr_en       (rr_en),
     .win_en      (win_en),
+    .hold_en     (hold_en),
     .above_lo    (above_lo),
     .above_hi    (above_hi)
   );
