@@ -1,8 +1,8 @@
-alcbiastree whole circuit: power-up, idle, self-test at the start pin's rising edge
+alcbiastree whole circuit: power-up, idle, a self-test at the start pin's rising edge, idle after it
 .param vdd=1.8 vtp=0.9
 
 * TESTER PINS
-* msel = 7 (idle) throughout; start rises at 520 us.
+* msel = 7 (idle) throughout; start rises at 520 us and stays high, so the run ends in DONE.
 VSTART startsource 0 PWL(0 0 520u 0 520.005u {vdd})
 RSTART startsource start 1k
 VMSEL msel 0 PWL(0 0 1u {vdd})
@@ -24,22 +24,26 @@ XPDTIE 0 0 vsup vsup pd_high pd sky130_fd_sc_hd__conb_1
 .control
 save i(VIDD) i(VB0) i(VB1) i(VB2) i(VB3) i(VB4) i(VB5) i(VTAIL) v(vdd)
 save v(start) v(rdy) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(tpen) v(cmpen)
-save v(above_lo) v(above_hi) v(pass0) v(pass1) v(pass2) v(pass3) v(pass4) v(pass5)
-tran 0.2u 1.2m uic
+save v(above_lo) v(above_hi) v(pass0) v(pass1) v(pass2) v(pass3) v(pass4) v(pass5) v(hen)
+tran 0.2u 1.33m uic
 
-* IDLE SUPPLY, LESS THE DELIVERED BRANCHES
+* SUPPLY LESS THE DELIVERED BRANCHES, BEFORE AND AFTER THE RUN
+* The last slot ends about 1115 us, and the holds have ramped down by 1240 us.
 let delivered = i(VB0) + i(VB1) + i(VB2) + i(VB3) + i(VB4) + i(VB5)
 let own = i(VIDD) - delivered
 meas tran idle avg own from=420u to=500u
 let idle_na = idle*1e9
 print idle_na
+meas tran idle_after avg own from=1250u to=1330u
+let idle_after_run_na = idle_after*1e9
+print idle_after_run_na
 
 set pass_time = 1.19m
 set clock_period = 10u
 set before_from = 420u
 set before_to = 500u
-set dip_from = 500u
-set dip_windows = 340
+set dip_from = 520u
+set dip_to = 1240u
 .endc
 .include benches/measure/pass_bits.spice
 .include benches/measure/cycles.spice

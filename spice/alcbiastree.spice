@@ -4,7 +4,7 @@
 .include alc_mux.spice
 .include alc_window.spice
 
-.subckt alcbiastree VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RREN RREN_B WEN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 TPEN CMPEN
+.subckt alcbiastree VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RREN_B WEN HEN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 TPEN CMPEN
 + RDY ABOVE_LO ABOVE_HI FAR0 FAR1 FAR2 FAR3 FAR4 FAR5 IN0 IN1 IN2 IN3 IN4 IN5 TP
 
 * CORE

@@ -64,22 +64,46 @@ class Settle(DeckMeasureCase):
 
 
 class Dip(DeckMeasureCase):
+    # Signals 0 to 5 are VB0 to VB5 and signal 6 is VTAIL.
 
-    def test_worst_on_branch_1(self):
-        figures = self.figures("dip_branch1_worst.sp")
-        self.assertAlmostEqual(figures["dip_pct"][0], 10.0, delta=0.05)
+    def assertDip(self, name, percent, signal, delta=0.01):
+        figures = self.figures(name)
+        self.assertAlmostEqual(figures["background_dip_pct"][0], percent, delta=delta)
+        self.assertEqual(figures["background_dip_signal"], [signal])
 
-    def test_worst_on_branch_4(self):
-        figures = self.figures("dip_branch4_worst.sp")
-        self.assertAlmostEqual(figures["dip_pct"][0], 10.0, delta=0.05)
+    def assertVoidedDip(self, name):
+        figures, errors = run_deck(name)
+        self.assertTrue(errors, f"{name} ran clean, but its input is broken")
+        self.assertNotIn("background_dip_pct", figures)
 
-    def test_rise_and_short_kick_are_no_dip(self):
-        figures = self.figures("dip_rise_and_kick.sp")
-        self.assertGreaterEqual(figures["dip_pct"][0], 0.0)
-        self.assertLess(figures["dip_pct"][0], 0.2)
+    def test_branch_drop(self):
+        self.assertDip("dip_branch1_drop.sp", 10.0, 1)
 
-    def test_unset_windows_void_run(self):
-        self.assertVoided("dip_unset_windows.sp")
+    def test_tail_rise(self):
+        self.assertDip("dip_tail_rise.sp", 8.0, 6)
+
+    def test_tail_rise_worse_than_earlier_branch_drop(self):
+        self.assertDip("dip_branch0_then_tail.sp", 6.0, 6)
+
+    def test_branch_rise_worse_than_earlier_tail_drop(self):
+        self.assertDip("dip_tail_then_branch0.sp", 6.0, 0)
+
+    def test_two_us_pulse_outweighs_a_deeper_one_us_pulse(self):
+        self.assertDip("dip_two_us_pulse.sp", 10.0, 3, delta=0.05)
+
+    def test_short_kick_is_averaged_out(self):
+        figures = self.figures("dip_short_kick.sp")
+        self.assertLess(figures["background_dip_pct"][0], 0.2)
+        self.assertGreater(figures["background_dip_pct"][0], 0.05)
+
+    def test_missing_tail_voids_run(self):
+        self.assertVoidedDip("dip_no_tail.sp")
+
+    def test_unset_end_voids_run(self):
+        self.assertVoidedDip("dip_unset_end.sp")
+
+    def test_windows_past_the_end_void_run(self):
+        self.assertVoidedDip("dip_past_end.sp")
 
 
 class PassBits(DeckMeasureCase):

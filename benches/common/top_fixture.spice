@@ -15,8 +15,8 @@ VCLK clksrc 0 PULSE(0 {vdd} 5u 5n 5n 4.995u 10u)
 RCLK clksrc clk 1k
 
 XLOGIC vdd 0 clk start msel0 msel1 msel2 rdy pd above_lo above_hi pass0 pass1 pass2 pass3 pass4 pass5
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen rren rren_b wen alc_logic
-XTOP vdd 0 pd trimlo trimlo trimlo trimlo trimhi rren rren_b wen sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen rdy above_lo above_hi
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen rren_b wen hen alc_logic
+XTOP vdd 0 pd trimlo trimlo trimlo trimlo trimhi rren_b wen hen sel0 sel1 sel2 sel3 sel4 sel5 sel6 tpen cmpen rdy above_lo above_hi
 + far0 far1 far2 far3 far4 far5 in0 in1 in2 in3 in4 in5 tp alcbiastree
 
 * BRANCH AMMETERS AT THE CONSUMERS

@@ -1,9 +1,9 @@
-dip: branch 1 drops 6% for 10 us, branch 4 drops 10%
+dip: no tail ammeter, which must void the run
 I0 0 n0 PWL(0 250n)
-I1 0 n1 PWL(0 250n 20u 250n 20.01u 235n 30u 235n 30.01u 250n)
+I1 0 n1 PWL(0 250n)
 I2 0 n2 PWL(0 250n)
 I3 0 n3 PWL(0 250n)
-I4 0 n4 PWL(0 250n 40u 250n 40.01u 225n 50u 225n 50.01u 250n)
+I4 0 n4 PWL(0 250n)
 I5 0 n5 PWL(0 250n)
 VB0 n0 0 0
 VB1 n1 0 0
@@ -16,7 +16,7 @@ tran 0.1u 80u
 set before_from = 0
 set before_to = 10u
 set dip_from = 10u
-set dip_windows = 30
+set dip_to = 70u
 .endc
 .include benches/measure/dip.spice
 .end
