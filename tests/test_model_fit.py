@@ -356,6 +356,74 @@ class TrimDeck(unittest.TestCase):
         self.assertIn(f"tran 0.5u {plan['stop']:g}u", text)
 
 
+def observation_table(plan, hold_na, vdd=1.8):
+    """An observation run at 1 us steps: 250 nA branches, copies of 1.01, RR of 50 nA, the window 20 nA."""
+    table = {name: [] for name in ["time", "v(vdd)", "i(vtp)", "i(v.xtop.vrrwindow)", "i(vidd)"]
+             + [f"i(vb{k})" for k in range(6)]}
+    for step in range(int(plan["stop"]) + 1):
+        now = float(step)
+        slot = next((slot for slot in plan["slots"] if slot["start"] <= now < slot["start"] + slot["length"]), None)
+        high = slot["high"] if slot else []
+        pin = 0.0
+        if "tpen" in high:
+            pin = -50e-9 * 0.99 if "sel6" in high else 1.01 * 250e-9
+        own = 190e-9 + (20e-9 if "wen" in high else 0.0) + (hold_na * 1e-9 if "hen" in high else 0.0)
+        table["time"].append(now * 1e-6)
+        table["v(vdd)"].append(vdd)
+        table["i(vtp)"].append(pin)
+        table["i(v.xtop.vrrwindow)"].append(0.0 if "sel6" in high else 50e-9)
+        table["i(vidd)"].append(own + 6 * 250e-9)
+        for k in range(6):
+            table[f"i(vb{k})"].append(250e-9)
+    return table
+
+
+class ObservationFit(unittest.TestCase):
+
+    def setUp(self):
+        self.plan = fit.observe_plan(1.8)
+
+    def test_slots_end_with_rr_and_the_holds(self):
+        highs = [slot["high"] for slot in self.plan["slots"]]
+        self.assertEqual(highs[6], ["sel6", "tpen", "rren"])
+        self.assertEqual(highs[7], ["rren", "wen"])
+        self.assertEqual(highs[8], ["rren", "wen", "hen"])
+        self.assertEqual(self.plan["slots"][8]["length"], fit.HOLD_SLOT)
+
+    def test_rren_b_is_low_while_rr_is_steered_away(self):
+        points = fit.pin_waveform(self.plan, "rren_b", 1.8)
+        for slot in self.plan["slots"]:
+            middle = (slot["window"][0] + slot["window"][1]) / 2
+            level = [volts for time, volts in points if time <= middle][-1]
+            self.assertEqual(level, 0.0 if "rren" in slot["high"] else 1.8)
+
+    def test_window_and_hold_supply(self):
+        fitted = fit.fit_observe_run(observation_table(self.plan, 1363.5), self.plan, 0.02, 1.8)
+        self.assertAlmostEqual(fitted["copy_gain"], 1.01, delta=1e-6)
+        self.assertAlmostEqual(fitted["rr_na"], 50.0, delta=1e-6)
+        self.assertAlmostEqual(fitted["rr_copy_gain"], 0.99, delta=1e-6)
+        self.assertAlmostEqual(fitted["window_na"], 20.0, delta=1e-6)
+        self.assertAlmostEqual(fitted["hold_gain"], 0.9, delta=1e-6)
+
+    def test_holds_drawing_nothing_fail(self):
+        with self.assertRaises(MeasureError):
+            fit.fit_observe_run(observation_table(self.plan, 0.0), self.plan, 0.02, 1.8)
+
+    def test_missing_supply_ammeter_fails(self):
+        table = observation_table(self.plan, 1363.5)
+        del table["i(vidd)"]
+        with self.assertRaises(MeasureError):
+            fit.fit_observe_run(table, self.plan, 0.02, 1.8)
+
+    def test_deck_drives_the_new_top_pins(self):
+        with unittest.mock.patch.dict("os.environ", SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice"):
+            _, text = fit.observe_deck("title", "top.spice", 1.8)
+        instance = next(line for line in text.splitlines() if line.startswith("XTOP "))
+        self.assertEqual(instance.split()[9:12], ["rren_b", "wen", "hen"])
+        self.assertNotIn("VRREN ", text)
+        self.assertIn("i(VIDD)", text)
+
+
 class AgreementTable(unittest.TestCase):
 
     LEVELS = [1.85, 1.66]

@@ -30,9 +30,11 @@ WINDOW = 50.0
 FALL_FROM = 1.62
 FALL_TO = 0.6
 FALL_TIME = 340.0
-# Switching RREN kicks the reference too, so its slots are longer than a branch's.
+# RR's slots are longer than a branch's, since RR settles into the window's input at 50 nA, and the
+# holds' slot covers their rise of at least 50 us.
 BRANCH_SLOT = 70.0
 RR_SLOT = 200.0
+HOLD_SLOT = 250.0
 SLOT_WINDOW = 30.0
 # PB settles in about 20 us after a code change, so each trim code is held 150 us. Codes 5 and 27
 # are held out of the fit and checked against the model.
@@ -95,9 +97,9 @@ def top_copy(folder):
             continue
         if re.match(r"(?i)XWIN\s", line):
             words = line.split()
-            if len(words) != 9 or words[5].upper() != "RR":
+            if len(words) != 9 or words[6].upper() != "RR":
                 raise MeasureError(f"{source}: the window's line changed: {line}")
-            words[5] = "RR_WINDOW"
+            words[6] = "RR_WINDOW"
             lines += ["VRRWINDOW RR RR_WINDOW 0", " ".join(words)]
             continue
         lines.append(line)
@@ -122,7 +124,7 @@ def deck_head(title, top):
 
 TOP_INSTANCE = """XPDTIE 0 0 vdd vdd pd_high pd sky130_fd_sc_hd__conb_1
 XTRIMTIE 0 0 vdd vdd trimhi trimlo sky130_fd_sc_hd__conb_1
-XTOP vdd 0 {pd} {trim0} {trim1} {trim2} {trim3} {trim4} {rren} {rren_b} {wen} {sel0} {sel1} {sel2} {sel3} {sel4} {sel5} {sel6} {tpen} {cmpen}
+XTOP vdd 0 {pd} {trim0} {trim1} {trim2} {trim3} {trim4} {rren_b} {wen} {hen} {sel0} {sel1} {sel2} {sel3} {sel4} {sel5} {sel6} {tpen} {cmpen}
 + rdy above_lo above_hi far0 far1 far2 far3 far4 far5 in0 in1 in2 in3 in4 in5 tp alcbiastree
 VB0 far0 in0 0
 VB1 far1 in1 0
@@ -139,7 +141,7 @@ RTP tpwire tp 5k
 CTP tp 0 5p
 """
 
-IDLE_PINS = dict(rren="low", rren_b="high", wen="low", tpen="low", cmpen="low", **{f"sel{k}": "low" for k in range(7)})
+IDLE_PINS = dict(rren_b="high", wen="low", hen="low", tpen="low", cmpen="low", **{f"sel{k}": "low" for k in range(7)})
 UNTRIMMED_PINS = dict(pd="pd", trim0="trimlo", trim1="trimlo", trim2="trimlo", trim3="trimlo", trim4="trimhi")
 
 HOLD_DEVICES = """* BRANCH 2 HELD LOW
@@ -186,11 +188,14 @@ def staircase_deck(title, top, points, stop, pair, held=False):
 
 
 def observe_plan(vdd):
-    """Each replica to the test pin, then RR to the test pin, then RR into the window."""
-    highs = [[f"sel{k}", "tpen"] for k in range(6)] + [["sel6", "tpen", "rren"], ["rren", "wen"]]
+    """Each replica to the test pin, then RR to the test pin, RR into the window's input, and the holds on.
+
+    'rren' stands for the sequencer's rr_en, which reaches the top as RREN_B.
+    """
+    highs = [[f"sel{k}", "tpen"] for k in range(6)] + [["sel6", "tpen", "rren"], ["rren", "wen"], ["rren", "wen", "hen"]]
     slots, start = [], FIRST_HOLD
     for high in highs:
-        length = RR_SLOT if "rren" in high else BRANCH_SLOT
+        length = HOLD_SLOT if "hen" in high else RR_SLOT if "rren" in high else BRANCH_SLOT
         slots.append({"start": start, "length": length, "high": high,
                       "window": (start + length - 1.0 - SLOT_WINDOW, start + length - 1.0)})
         start += length
@@ -217,7 +222,7 @@ def observe_deck(title, top, vdd):
     for pin in pins:
         sources.append(f"V{pin.upper()} {pin}_source 0 {pwl(pin_waveform(plan, pin, vdd))}")
         sources.append(f"R{pin.upper()} {pin}_source {pin} 1k")
-    saved = f"v(vdd) {BRANCHES} i(VTP) i(v.xtop.vrrwindow)"
+    saved = f"v(vdd) {BRANCHES} i(VTP) i(v.xtop.vrrwindow) i(VIDD)"
     return plan, deck_head(title, top) + "\n".join([
         supply_source(plan["supply"]),
         *sources,
@@ -460,6 +465,10 @@ def fit_supply_run(table, plan, pair):
 
 
 def fit_observe_run(table, plan, line_per_v, vdd):
+    needed = ["time", "v(vdd)", "i(vtp)", "i(v.xtop.vrrwindow)", "i(vidd)"] + [f"i(vb{k})" for k in range(6)]
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the observation run's table")
     times = table["time"]
     measure.covers(times, plan["stop"] * 1e-6, "observation run")
     check_voltages(table, ["v(vdd)"], vdd, "observation run")
@@ -477,10 +486,26 @@ def fit_observe_run(table, plan, line_per_v, vdd):
     rr_window = mean("i(v.xtop.vrrwindow)", plan["slots"][7]["window"])
     if rr_pin >= 0 or rr_window <= 0:
         raise MeasureError(f"RR reads {rr_pin:.4g} nA at the test pin and {rr_window:.4g} nA into the window")
+
+    # SUPPLY OF THE WINDOW AND THE HOLDS
+    # Own supply, less the outputs, idle before the slots, with the window on, and with the holds on too,
+    # where every replica is held.
+    def own(window):
+        return mean("i(vidd)", window) - sum(mean(f"i(vb{k})", window) for k in range(6))
+
+    line = 1 + line_per_v * (vdd - measure.REFERENCE_VDD)
+    idle = own((FIRST_HOLD - SLOT_WINDOW, FIRST_HOLD))
+    window_on, holds = (own(slot["window"]) for slot in plan["slots"][7:9])
+    copy_gain = sum(gains) / len(gains)
+    replicas = copy_gain * sum(mean(f"i(vb{k})", plan["slots"][8]["window"]) for k in range(6))
+    if holds - window_on < 0.01 * replicas:
+        raise MeasureError(f"the holds draw {holds - window_on:.4g} nA with every replica held")
     return {
-        "copy_gain": sum(gains) / len(gains),
-        "rr_na": rr_window / (1 + line_per_v * (vdd - measure.REFERENCE_VDD)),
+        "copy_gain": copy_gain,
+        "rr_na": rr_window / line,
         "rr_copy_gain": -rr_pin / rr_window,
+        "window_na": (window_on - idle) / line,
+        "hold_gain": (holds - window_on) / replicas,
     }
 
 
@@ -533,8 +558,8 @@ def run_model(folder, points, samples, hold_ratio, pins=MODEL_PINS, name="replay
 
 def write_plusargs(folder, fitted):
     order = [f"branch{k}_na" for k in range(6)] + ["rr_na", "line_per_v", "vdd_min", "start_delay_us", "start_tau_us",
-             "rdy_delay_us", "copy_gain", "rr_copy_gain", "window_lo", "window_hi", "supply_na", "pd_tau_us",
-             "trim_step", "trim_bow"]
+             "rdy_delay_us", "copy_gain", "rr_copy_gain", "window_lo", "window_hi", "supply_na", "window_na",
+             "hold_gain", "pd_tau_us", "trim_step", "trim_bow"]
     missing = [name for name in order if name not in fitted or not math.isfinite(fitted[name])]
     if missing:
         raise MeasureError(f"no fit for {', '.join(missing)}")
