@@ -14,7 +14,7 @@ RMSEL2 msel msel2 1k
 .include benches/common/top_fixture.spice
 
 * POWER-DOWN PIN
-* High from 800 us, in the run's seventh slot, to 900 us, 5 ns edges through
+* High from 800 us, early in the run's third slot, to 900 us, 5 ns edges through
 * 1 kohm into one of the chip's buffers, fed ahead of the IP's ammeter VIDD.
 VPD pdsource 0 PWL(0 0 800u 0 800.005u {vdd} 900u {vdd} 900.005u 0)
 RPD pdsource pd_logic 1k
@@ -27,14 +27,14 @@ save v(vdd) v(start) v(pd) v(rdy) v(pass0) v(pass1) v(pass2) v(pass3) v(pass4) v
 tran 1u 1.9m uic
 
 * PASS BITS BEFORE POWER-DOWN
-meas tran level find v(vdd) at=795u
+meas tran level find v(vdd) at=790u
 let half = level/2
-meas tran b0 find v(pass0) at=795u
-meas tran b1 find v(pass1) at=795u
-meas tran b2 find v(pass2) at=795u
-meas tran b3 find v(pass3) at=795u
-meas tran b4 find v(pass4) at=795u
-meas tran b5 find v(pass5) at=795u
+meas tran b0 find v(pass0) at=790u
+meas tran b1 find v(pass1) at=790u
+meas tran b2 find v(pass2) at=790u
+meas tran b3 find v(pass3) at=790u
+meas tran b4 find v(pass4) at=790u
+meas tran b5 find v(pass5) at=790u
 let before = (b0 gt half) + (b1 gt half) + (b2 gt half) + (b3 gt half) + (b4 gt half) + (b5 gt half)
 print before
 
