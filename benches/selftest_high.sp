@@ -20,11 +20,13 @@ XPDTIE 0 0 vsup vsup pd_high pd sky130_fd_sc_hd__conb_1
 * A second, bench-only core tracks the corner. Its branch 0 is mirrored down
 * to about 31% by length and added into IN2 by a pfet mirror.
 XCORE2 vsup 0 pd2 trimlo2 trimlo2 trimlo2 trimlo2 trimhi2 rdy2 extra0 extra1 extra1 extra1 extra1 extra1 rr2 alc_core
-XTIE2 0 0 vsup vsup rren2_b rren2 sky130_fd_sc_hd__conb_1
 XPDTIE2 0 0 vsup vsup pd2_high pd2 sky130_fd_sc_hd__conb_1
 XTRIMTIE2 0 0 vsup vsup trimhi2 trimlo2 sky130_fd_sc_hd__conb_1
 XRDY2 rdy2 0 0 vsup vsup rdy2_logic sky130_fd_sc_hd__buf_2
 XSPARE extra1 extra1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Its RR runs into the window's RR diode unit, as the chip's does.
+XRR2LOWER rr2mid rr2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRR2UPPER rr2 rr2 rr2mid 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XADDDIODE extra0 addreplica 0 alc_receiver
 XADDUP addsink extra0 addmid 0 sky130_fd_pr__nfet_01v8 W=16 L=3.58 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * The kit's nfet bins stop at L = 20 um, so the long lower device is a stack of three.

@@ -275,11 +275,11 @@ def trim_deck(title, top, vdd):
 
 WINDOW_DECK = """
 * WINDOW, ITS LOADS AND A BENCH REFERENCE REPLICA
-* The same fixture as the window bench: EN held high, the observed current from a
-* self-cascoded nfet swept by its gate, RR from five pfet units on a poly-biased diode.
+* The same fixture as the window bench: EN high and RREN_B low as in a run, the observed current
+* from a self-cascoded nfet swept by its gate, RR from one pfet unit on a poly-biased diode.
 vsupply vdd 0 {vdd}
 vhalf half 0 {vdd/2}
-xdut vdd 0 vdd cmp rr above_lo above_hi alc_window
+xdut vdd 0 vdd 0 cmp rr above_lo above_hi alc_window
 xbufferlo above_lo 0 0 vdd vdd logic_lo sky130_fd_sc_hd__buf_2
 xbufferhi above_hi 0 0 vdd vdd logic_hi sky130_fd_sc_hd__buf_2
 vgate gate_source 0 0
@@ -289,11 +289,7 @@ xobservedupper observed_drain observed_gate observed_middle 0 sky130_fd_pr__nfet
 xobservedlower observed_middle observed_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrrresistor rr_bias 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=1150
 xrrdiode rr_bias rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrrunit1 rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrunit2 rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrunit3 rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrunit4 rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrunit5 rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrunit rr_source rr_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vrr rr_source rr 0
 
 .control
@@ -302,7 +298,8 @@ set wr_singlescale
 set wr_vecnames
 save v(above_lo) v(above_hi) v(half) v(gate_source) i(vobserved) i(vrr) v(rr_bias) v(cmp) v(rr)
 
-* A 1 mV sweep finds both trips, and a 50 uV sweep over 2 mV around each reads it.
+* A 1 mV sweep finds both trips, and a 50 uV sweep over 2 mV around each reads it. Each ratio is the
+* observed current over five times RR, the branch that a fault-free replica returns.
 dc vgate 0.3 0.75 1m
 meas dc low_gate find v(gate_source) when v(above_lo)=v(half) rise=1
 meas dc high_gate find v(gate_source) when v(above_hi)=v(half) rise=1
@@ -316,11 +313,11 @@ set high_from = $&high_from
 set high_to = $&high_to
 
 dc vgate $low_from $low_to 50u
-let ratio = i(vobserved)/i(vrr)
+let ratio = i(vobserved)/(5*i(vrr))
 wrdata low.txt ratio v(above_lo) v(half) v(rr_bias) v(cmp) v(rr)
 
 dc vgate $high_from $high_to 50u
-let ratio = i(vobserved)/i(vrr)
+let ratio = i(vobserved)/(5*i(vrr))
 wrdata high.txt ratio v(above_hi) v(half) v(rr_bias) v(cmp) v(rr)
 .endc
 .end

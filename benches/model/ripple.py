@@ -85,8 +85,8 @@ def write_doc(result):
         1.8 V, after a 10 us ramp. The start pin rises once, at {result['start_ms']:g} ms, so one
         self-test runs inside the ripple.""")
     source = paragraph(f"""
-        The model's parameters are those fitted at the typical corner by ``{FIT_COMMAND}``, from the
-        extracted core and receivers with the mux and window as schematics. Every figure below is from
+        The model's parameters are those fitted at the typical corner by ``{FIT_COMMAND}``, with every
+        analog cell simulated from its extracted layout. Every figure below is from
         the model, not from transistors. The record was made by ``make ripple`` on {result['commit']}.""")
     method = paragraph(f"""
         The swing of each delivered branch is taken from {SETTLED_MS:g} ms to the end of the record,
