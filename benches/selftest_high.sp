@@ -37,8 +37,11 @@ XADDPD addsink addsink vsup vsup sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as
 XADDPM addout addsink vsup vsup sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VADD addout in2 0
 
+* The pass bits and an 80 us average are read, so the step limit is 1 us.
+.option klu
+
 .control
-tran 0.2u 1.2m uic
+tran 1u 1.2m uic
 set pass_time = 1.19m
 set held_branch = 2
 set held_ammeter = VB2

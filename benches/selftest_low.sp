@@ -26,8 +26,11 @@ XHOLDUP holdtop in2 holdmid 0 sky130_fd_pr__nfet_01v8 W=16 L=2.44 nf=1 ad=4.64 a
 XHOLDLOWA holdmid in2 holdstack 0 sky130_fd_pr__nfet_01v8 W=4 L=19.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHOLDLOWB holdstack in2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=19.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* The pass bits and an 80 us average are read, so the step limit is 1 us.
+.option klu
+
 .control
-tran 0.2u 1.2m uic
+tran 1u 1.2m uic
 set pass_time = 1.19m
 set held_branch = 2
 set held_ammeter = VB2

@@ -15,10 +15,14 @@ RMSEL2 msel msel2 1k
 * POWER-DOWN PIN
 * Tied low by one of the chip's cells, fed ahead of the IP's ammeter VIDD.
 XPDTIE 0 0 vsup vsup pd_high pd sky130_fd_sc_hd__conb_1
+.option klu
+
+* Only the pass bits are read, so the step limit is 1 us. A run started wrongly at RDY (under 200 us
+* at ss_cold) would have set them by 820 us.
 
 .control
-tran 0.2u 1.2m uic
-set pass_time = 1.19m
+tran 1u 0.91m uic
+set pass_time = 0.9m
 .endc
 .include benches/measure/pass_bits.spice
 .end
