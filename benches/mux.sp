@@ -48,7 +48,7 @@ XMUX vdd_mux 0 ret0_mux ret1 ret2 ret3 ret4 ret5 rr_mux sel0 sel1 sel2 sel3 sel4
 + tp cmp_mux alc_mux
 
 * WINDOW ON CMP AND RR
-XWIN vdd 0 wen cmp rr above_lo above_hi alc_window
+XWIN vdd 0 wen rren_b cmp rr above_lo above_hi alc_window
 XBLO above_lo 0 0 vdd vdd lo_logic sky130_fd_sc_hd__buf_2
 XBHI above_hi 0 0 vdd vdd hi_logic sky130_fd_sc_hd__buf_2
 

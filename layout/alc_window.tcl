@@ -63,7 +63,6 @@ device nlower n 4 20
 device nupper n 8 2
 device pmirror p 8 20
 device psource p 2 0.5
-device pswitch p 1 0.5
 device nswitch n 1 0.5
 device pbuffer p 0.84 0.5
 device nbuffer n 0.42 0.5
@@ -155,13 +154,13 @@ foreach y [list $yfirst $ylast] {
 }
 
 # OBSERVED-CURRENT MIRROR
-# Eleven 8/20 pfets in one column beside the buses, abutted ring to ring:
-# a dummy at each end and between them the diode (D) and the low (L) and
-# high (H) copies, three fingers each. L and H mirror each other about the
-# middle and D is symmetric, so every group's centroid is the middle finger.
-# Sources face right onto the SOURCE line, drains face left onto the free
-# tracks, and the gates join on the CMP line down the middle.
-set mirrororder {L H D H D L D L H}
+# Sixteen 8/20 pfets in one column beside the buses, abutted ring to ring:
+# a dummy at each end and between them the diode (D, ten fingers) and the
+# low (L) and high (H) copies, two fingers each. Every group is symmetric
+# about the middle of the column, so all three share its centroid. Sources
+# face right onto the SOURCE line, drains face left onto the free tracks,
+# and the gates join on the CMP line down the middle.
+set mirrororder {D D D L H D D D D H L D D D}
 set mirrorpitch [expr {2 * [g pmirror ry]}]
 set xmirrorcell [expr {$xhigh + 1.5 + [g pmirror rx] + 0.265}]
 set ymirror [expr {[g pmirror ry] - [g nlower ry]}]
@@ -215,8 +214,8 @@ rect nwell [expr {$xmirrorcell - [g pmirror rx] - 0.265}] [expr {$yvdd - 1.0}] \
     [expr {$xmirrorcell + [g pmirror rx] + 0.265}] $ywelltop
 
 # LOW-LEVEL CLAMPS
-# Above the pfet column, where the sink array leaves room. Gates on MIRROR,
-# sources on LOW and HIGH, drains on the VDD spine.
+# Above the pfet column. Gates on MIRROR, sources on LOW and HIGH, drains on
+# the SOURCE line.
 set yclamp [expr {$ywelltop + 2.0 + [g nclamp ry] + 0.085}]
 set xclamplow [expr {$xhigh + 4.0}]
 set xclamphigh [expr {$xclamplow + 4.0}]
@@ -234,8 +233,9 @@ foreach {x group} [list $xclamplow L $xclamphigh H] {
 hwire m3 $ygateline [expr {$xmirror - 0.19}] [expr {$xclamphigh + 0.19}]
 via via2 $xmirror $ygateline
 set bustop(R) [expr {max($bustop(R), $ygateline)}]
-hwire m3 $yclampvdd [expr {[strip nclamp $xclamplow 1] - 0.19}] [expr {$xspine + 0.19}]
-via via2 $xspine $yclampvdd
+hwire m3 $yclampvdd [expr {[strip nclamp $xclamplow 1] - 0.19}] [expr {$xsource + 0.19}]
+via via2 $xsource $yclampvdd
+vwire m2 $xsource $ytopfinger $yclampvdd
 
 set ylowsource [track $yclamp]
 set xs [strip_via nclamp $xclamplow $yclamp -1 [expr {$ylowsource - $yclamp}]]
@@ -252,7 +252,7 @@ hwire m3 $yhighsource [expr {$xhigh - 0.19}] [expr {$xs + 0.19}]
 via via2 $xhigh $yhighsource
 set bustop(H) [expr {max($bustop(H), $yhighsource)}]
 
-vwire m2 $xspine $yvdd $yclampvdd
+vwire m2 $xspine $yvdd [expr {$ytopfinger + $mirrorpitch + 0.18}]
 
 # ROWS UNDER THE ARRAYS
 # Small pfets in one row under a VDD rail, small nfets in one row over a VSS
@@ -312,32 +312,39 @@ gate_via nbuffer $xenable $ynrow -1
 vwire m2 $xenable $ybottom [expr {$ynrow - [g nbuffer gy]}]
 port EN m2 [expr {$xenable - 0.13}] $ybottom [expr {$xenable + 0.13}] [expr {$ybottom + 0.5}]
 
-# Reference replica switch, RR to MIRROR
-set xrr -3.5
-place pswitch $xrr $yprow
-place nswitch $xrr $ynrow
-foreach side {-1 1} {
-    set x [strip_via pswitch $xrr $yprow $side]
-    strip_via nswitch $xrr $ynrow $side
-    if {$side < 0} {
-        vwire m2 $x $ynrow $yprow
-        via via2 $x $ymirrortrack
-        set xrrmirror $x
-    } else {
-        vwire m2 $x $ybottom $yprow
-        port RR m2 [expr {$x - 0.13}] $ybottom [expr {$x + 0.13}] [expr {$ybottom + 0.5}]
-    }
+# RR steering, RR to MIRROR: the idle switch (RREN_B) with RR on its right
+# strip, the run switch (EN) with RR on its left strip, joined under the row
+set xidle -3.5
+set xrun 0.5
+set yrrlink -22.4
+place nswitch $xidle $ynrow
+place nswitch $xrun $ynrow
+set xrrmirror [strip_via nswitch $xidle $ynrow -1]
+vwire m2 $xrrmirror $ymirrortrack $ynrow
+via via2 $xrrmirror $ymirrortrack
+set xrr [strip_via nswitch $xidle $ynrow 1]
+vwire m2 $xrr $ybottom $ynrow
+port RR m2 [expr {$xrr - 0.13}] $ybottom [expr {$xrr + 0.13}] [expr {$ybottom + 0.5}]
+set xrunrr [strip_via nswitch $xrun $ynrow -1]
+vwire m2 $xrunrr $yrrlink $ynrow
+foreach x [list $xrr $xrunrr] {
+    via via2 $x $yrrlink
 }
-gate_via pswitch $xrr $yprow -1
-vwire m2 $xrr $yenb [expr {$yprow - [g pswitch gy]}]
-via via2 $xrr $yenb
-gate_via nswitch $xrr $ynrow 1
-vwire m2 $xrr [expr {$ynrow + [g nswitch gy]}] $yen
-via via2 $xrr $yen
-hwire m3 $yen [expr {$xenable - 0.19}] [expr {$xrr + 0.19}]
+hwire m3 $yrrlink [expr {$xrr - 0.19}] [expr {$xrunrr + 0.19}]
+set xrunmirror [strip_via nswitch $xrun $ynrow 1]
+vwire m2 $xrunmirror $ymirrortrack $ynrow
+via via2 $xrunmirror $ymirrortrack
+
+gate_via nswitch $xidle $ynrow -1
+vwire m2 $xidle $ybottom [expr {$ynrow - [g nswitch gy]}]
+port RREN_B m2 [expr {$xidle - 0.13}] $ybottom [expr {$xidle + 0.13}] [expr {$ybottom + 0.5}]
+gate_via nswitch $xrun $ynrow 1
+vwire m2 $xrun [expr {$ynrow + [g nswitch gy]}] $yen
+via via2 $xrun $yen
+hwire m3 $yen [expr {$xenable - 0.19}] [expr {$xrun + 0.19}]
 
 # Output inverters: LOW to LOWB to ABOVE_LO, HIGH to HIGHB to ABOVE_HI
-foreach {name x ytrack} [list ABOVE_LO 0.5 $ylowtrack ABOVE_HI 8.5 $yhightrack] {
+foreach {name x ytrack} [list ABOVE_LO 4.5 $ylowtrack ABOVE_HI 12.5 $yhightrack] {
     set xb [inverter pinverter ninverter $x]
     via via2 $x $ytrack
     via via2 $xb $ylocal
@@ -353,7 +360,7 @@ foreach {name x ytrack} [list ABOVE_LO 0.5 $ylowtrack ABOVE_HI 8.5 $yhightrack] 
 # Pull-downs while EN is low, gates on ENB
 set xoff [expr {$xhigh + 2.3}]
 set xcmpoff [expr {$xcmp + 2.3}]
-foreach {x ytrack} [list $xoff $ymirrortrack [expr {$xoff + 3.0}] $ylowtrack \
+foreach {x ytrack} [list [expr {$xoff + 3.0}] $ylowtrack \
         [expr {$xoff + 6.0}] $yhightrack $xcmpoff $ycmptrack] {
     place ninverter $x $ynrow
     supply_tie ninverter $x $ynrow -1 $yvss
@@ -371,7 +378,7 @@ port CMP m2 [expr {$xcmpport - 0.13}] $ybottom [expr {$xcmpport + 0.13}] [expr {
 
 # Tracks
 hwire m3 $yenb [expr {$xenb - 0.19}] [expr {$xswitch + 0.19}]
-hwire m3 $ymirrortrack [expr {$xrrmirror - 0.19}] [expr {[strip ninverter $xoff 1] + 0.19}]
+hwire m3 $ymirrortrack [expr {$xrrmirror - 0.19}] [expr {$xmirror + 0.19}]
 hwire m3 $ylowtrack [expr {$first(ABOVE_LO) - 0.19}] [expr {[strip ninverter [expr {$xoff + 3.0}] 1] + 0.19}]
 hwire m3 $yhightrack [expr {$first(ABOVE_HI) - 0.19}] [expr {[strip ninverter [expr {$xoff + 6.0}] 1] + 0.19}]
 hwire m3 $ycmptrack [expr {$xcmp - 0.19}] [expr {$xcmpport + 0.19}]
