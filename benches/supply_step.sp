@@ -15,9 +15,9 @@ RSUP vsup vdd 2
 * The run starts from the operating point, since the branches creep for milliseconds after a
 * power-up at ss_cold.
 .control
-save i(VB0) i(VB1) i(VB2) i(VB3) i(VB4) i(VB5) v(vdd)
+save i(VB0) i(VB1) i(VB2) i(VB3) i(VB4) i(VB5) v(vdd) v(xcore.pb) v(xcore.su)
 tran 0.25u 1.4m
-if i(VB0)[0] < 25n | i(VB5)[0] < 25n
+if i(VB0)[0] < 25n | i(VB5)[0] < 25n | v(xcore.pb)[0] > v(vdd)[0] | v(xcore.su)[0] < 0.1 | v(xcore.su)[0] > 1
   echo Error: the operating point is not the running one
   quit 1
 end
