@@ -97,7 +97,7 @@ def top_copy(folder):
             continue
         if re.match(r"(?i)XWIN\s", line):
             words = line.split()
-            if len(words) != 9 or words[6].upper() != "RR":
+            if len(words) != 10 or words[6].upper() != "RR":
                 raise MeasureError(f"{source}: the window's line changed: {line}")
             words[6] = "RR_WINDOW"
             lines += ["VRRWINDOW RR RR_WINDOW 0", " ".join(words)]
