@@ -203,7 +203,7 @@ def observe_plan(vdd):
 
 
 def pin_waveform(plan, name, vdd):
-    """A control pin's PWL, with 5 ns edges. RREN_B is the complement of RREN."""
+    """A control pin's PWL, with 5 ns edges. RREN_B is the complement of rr_en."""
     inverted = name == "rren_b"
     base = "rren" if inverted else name
     points = [(0.0, 0.0), (RAMP, vdd if inverted else 0.0)]
