@@ -97,7 +97,7 @@ def top_copy(folder):
             continue
         if re.match(r"(?i)XWIN\s", line):
             words = line.split()
-            if len(words) != 9 or words[6].upper() != "RR":
+            if len(words) != 10 or words[6].upper() != "RR":
                 raise MeasureError(f"{source}: the window's line changed: {line}")
             words[6] = "RR_WINDOW"
             lines += ["VRRWINDOW RR RR_WINDOW 0", " ".join(words)]
@@ -203,7 +203,7 @@ def observe_plan(vdd):
 
 
 def pin_waveform(plan, name, vdd):
-    """A control pin's PWL, with 5 ns edges. RREN_B is the complement of RREN."""
+    """A control pin's PWL, with 5 ns edges. RREN_B is the complement of rr_en."""
     inverted = name == "rren_b"
     base = "rren" if inverted else name
     points = [(0.0, 0.0), (RAMP, vdd if inverted else 0.0)]
