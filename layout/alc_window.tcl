@@ -154,13 +154,13 @@ foreach y [list $yfirst $ylast] {
 }
 
 # OBSERVED-CURRENT MIRROR
-# Sixteen 8/20 pfets in one column beside the buses, abutted ring to ring:
-# a dummy at each end and between them the diode (D, ten fingers) and the
-# low (L) and high (H) copies, two fingers each. Every group is symmetric
-# about the middle of the column, so all three share its centroid. Sources
-# face right onto the SOURCE line, drains face left onto the free tracks,
-# and the gates join on the CMP line down the middle.
-set mirrororder {D D D L H D D D D H L D D D}
+# Twenty-three 8/20 pfets in one column beside the buses, abutted ring to
+# ring: a dummy at each end and between them the diode (D, fifteen fingers)
+# and the low (L) and high (H) copies, three fingers each. The copies sit at
+# 2, 11, 20 and 6, 10, 17 of the 21, so every group's centroid is the middle
+# finger. Sources face right onto the SOURCE line, drains face left onto the
+# free tracks, and the gates join on the CMP line down the middle.
+set mirrororder {D L D D D H D D D H L D D D D D H D D L D}
 set mirrorpitch [expr {2 * [g pmirror ry]}]
 set xmirrorcell [expr {$xhigh + 1.5 + [g pmirror rx] + 0.265}]
 set ymirror [expr {[g pmirror ry] - [g nlower ry]}]

@@ -11,10 +11,10 @@ XUPPER D G MIDDLE S sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 
 * OBSERVED CURRENT MIRROR
 * The diode is five times a copy, so each copy carries a fifth of the observed branch and meets sinks
-* scaled from the 50 nA RR. Every finger is 8/20: ten in the diode and two in each copy give a copy
-* sigma near that of the former three-and-three fingers at five times the current. At L = 20 the copy
-* moves under 0.1% between the diode's VSG and the trip level, so the pfets need no cascode. One switch
-* feeds every source, so its drop is common.
+* scaled from the 50 nA RR. Every finger is 8/20, fifteen in the diode and three in each copy. Ten and
+* two put the low trip spread over its bar at ss_cold, where the sink units now run at 7 nA. At L = 20
+* the copy moves under 0.1% between the diode's VSG and the trip level, so the pfets need no cascode.
+* One switch feeds every source, so its drop is common.
 XSOURCE SOURCE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDIODE1 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDIODE2 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -26,10 +26,17 @@ XDIODE7 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=1
 XDIODE8 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDIODE9 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDIODE10 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDIODE11 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDIODE12 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDIODE13 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDIODE14 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDIODE15 CMP CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCOPYLO1 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCOPYLO2 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCOPYLO3 LOW CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCOPYHI1 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCOPYHI2 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCOPYHI3 HIGH CMP SOURCE VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * RR STEERING
 * RR runs all the time, into the reference diode in idle (RREN_B high) and in a run (EN high). Only in
