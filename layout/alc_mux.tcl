@@ -107,6 +107,12 @@ set devices {
     pwide p 6 0.25
     ncmp n 0.42 1
     pcmp p 1 1
+    nfollow n 8 0.5
+    nswitch n 1 0.5
+    pswitch p 1 0.5
+    pbus p 20 4
+    plong p 1 1
+    ncap n 15 20
 }
 foreach {name kind w l} $devices {
     device $name $kind $w $l
@@ -290,6 +296,278 @@ foreach column $columns {
     vwire m3 $xi $ysel $ytop 0.4
     port $select m3 [expr {$xi - 0.2}] [expr {$ytop - 0.5}] [expr {$xi + 0.2}] $ytop
 }
+
+
+# HOLDS
+# Under the VSS strap, one column pair a line: the select switch under the
+# inverter and the follower under the gate. RET comes down on metal3 from the
+# gate nfet's line strip, and sel_n from the inverter's output link. The hold
+# bus runs on metal2 across the switches' left strips, and RAMP on metal2
+# across the followers' gate pads.
+set yholdtop -0.6
+set yfollow [expr {$yholdtop - [g nfollow r1] - 0.085}]
+set yswitch -7.0
+set yjoin -7.3
+set yretjog -0.3
+set yretvia -3.0
+set yselgate [expr {$yswitch + [g nswitch gate]}]
+set yrampline [expr {$yfollow + [g nfollow gate]}]
+set yretstrip 3.4
+
+proc metal_stack {x y} {
+    via via1 $x $y
+    via via2 $x $y
+}
+
+foreach column [lrange $columns 0 5] {
+    lassign $column select line nname pname xi xt
+    set xsel [expr {$xi + 1.2}]
+
+    place nswitch $xi $yswitch
+    place nfollow $xt $yfollow
+    gate_pad nswitch $xi $yswitch
+    gate_pad nfollow $xt $yfollow
+    ring_tie nfollow $xt $yfollow 1 0.1
+    ring_tie nswitch $xi $yswitch 1 0.1
+
+    # Line: from the gate nfet's line strip to the follower's right strip
+    set xlinestrip [expr {$xt - [g nline sd]}]
+    set xfollowret [expr {$xt + [g nfollow sd]}]
+    metal_stack $xlinestrip $yretstrip
+    vwire m3 $xlinestrip $yretjog $yretstrip
+    hwire m3 $yretjog [expr {$xlinestrip - 0.15}] [expr {$xfollowret + 0.15}]
+    vwire m3 $xfollowret $yretvia $yretjog
+    metal_stack $xfollowret $yretvia
+
+    # sel_n: from the inverter's output link down to the switch's gate
+    via via2 $xsel $ymid
+    vwire m3 $xsel $yselgate $ymid
+    via via2 $xsel $yselgate
+    hwire m2 $yselgate [expr {$xi - 0.15}] [expr {$xsel + 0.15}]
+
+    # Switch's right strip to the follower's left strip, switch's left strip
+    # on the bus
+    set xswitchhold [expr {$xi + [g nswitch sd]}]
+    set xfollowhold [expr {$xt - [g nfollow sd]}]
+    hwire m1 $yjoin [expr {$xswitchhold - 0.115}] [expr {$xfollowhold + 0.115}] 0.26
+    via via1 [expr {$xi - [g nswitch sd]}] $yjoin
+}
+
+# CMP on the bus: the cmpen_n switch under the CMPEN gate with CMP on its
+# right strip, the HEN switch under the CMPEN inverter with the bus on its
+# left strip
+lassign [lindex $columns 8] select line nname pname xi8 xt8
+set xcmpsel [expr {$xi8 + 1.2}]
+place nswitch $xi8 $yswitch
+place nswitch $xt8 $yswitch
+gate_pad nswitch $xi8 $yswitch
+gate_pad nswitch $xt8 $yswitch
+ring_tie nswitch $xi8 $yswitch 1 0.1
+ring_tie nswitch $xt8 $yswitch 1 0.1
+via via2 $xcmpsel $ymid
+vwire m3 $xcmpsel $yselgate $ymid
+via via2 $xcmpsel $yselgate
+hwire m2 $yselgate [expr {$xcmpsel - 0.15}] [expr {$xt8 + 0.15}]
+hwire m1 $yjoin [expr {$xi8 + [g nswitch sd] - 0.115}] [expr {$xt8 - [g nswitch sd] + 0.115}] 0.26
+via via1 [expr {$xi8 - [g nswitch sd]}] $yjoin
+
+# CMP from its pin down the right edge to the switch's right strip
+set xcmpline [expr {$xt8 - [g pcmp sd]}]
+set xcmpedge [expr {$xright - 0.6}]
+set ycmptop [expr {$ytop - 0.25}]
+set ycmpstrip [expr {$yswitch + 0.1}]
+hwire m2 $ycmptop [expr {$xcmpline - 0.15}] [expr {$xcmpedge + 0.15}]
+via via2 $xcmpedge $ycmptop
+vwire m3 $xcmpedge $ycmpstrip $ycmptop
+set xcmpstrip [expr {$xt8 + [g nswitch sd]}]
+hwire m3 $ycmpstrip [expr {$xcmpstrip - 0.15}] [expr {$xcmpedge + 0.15}]
+metal_stack $xcmpstrip $ycmpstrip
+
+# Bus and RAMP lines
+set xbusleft [expr {[lindex $columns 0 4] - [g nswitch sd]}]
+hwire m2 $yjoin [expr {$xbusleft - 0.15}] [expr {$xi8 - [g nswitch sd] + 0.15}]
+set xrampdown 31.0
+hwire m2 $yrampline [expr {[lindex $columns 0 5] - 0.15}] [expr {$xrampdown + 0.15}]
+
+# HOLD BUS DIODES
+# Six 20/4 pfets abutted ring to ring, each with its gate and drain on a
+# metal2 riser to the bus line, and beside them the RAMP bypass and the HEN
+# inverter's pfet, all in one well over a VDD strap.
+set busrings [expr {2 * [g pbus rx]}]
+set ybanktop -11.0
+set ybank [expr {$ybanktop - [g pbus r1] - 0.085}]
+set ybankbottom [expr {$ybank + [g pbus r0] - 0.085}]
+set yvddlow0 [expr {$ybankbottom - 1.6}]
+set yvddlow1 [expr {$yvddlow0 + 1.2}]
+for {set k 0} {$k < 6} {incr k} {
+    set x [expr {3.0 + $k * $busrings}]
+    place pbus $x $ybank
+    source_tie pbus $x $ybank -1
+    set ygate [gate_pad pbus $x $ybank]
+    set xdrain [expr {$x + [g pbus sd]}]
+    hwire m2 $ygate [expr {$x - 0.15}] [expr {$xdrain + 0.15}]
+    via via1 $xdrain [expr {$ybank + 2.0}]
+    vwire m2 $xdrain $ygate $yjoin
+    ring_tie pbus $x $ybank -1 [expr {$yvddlow1 - 0.1}]
+}
+
+# Bypass: ramp_rise on the right strip, HEN on the left, gate on hen_n.
+# Inverter pfet: hen_n on the left strip, VDD on the right.
+set xbypass 34.6
+set xinvp 38.1
+set xhen 40.2
+set ypdev -14.5
+place plong $xbypass $ypdev
+place plong $xinvp $ypdev
+set ybypassgate [gate_pad plong $xbypass $ypdev]
+set yinvpgate [gate_pad plong $xinvp $ypdev]
+source_tie plong $xinvp $ypdev 1
+ring_tie plong $xbypass $ypdev -1 [expr {$yvddlow1 - 0.1}]
+ring_tie plong $xinvp $ypdev -1 [expr {$yvddlow1 - 0.1}] 0.6 0.4
+set yhenstrip [expr {$ypdev + [g plong d1] - 0.2}]
+set ylowstrip [expr {$ypdev + [g plong d0] + 0.2}]
+set xbypasshen [expr {$xbypass - [g plong sd]}]
+set xbypassrise [expr {$xbypass + [g plong sd]}]
+set xinvphen [expr {$xinvp - [g plong sd]}]
+via via1 $xbypasshen $yhenstrip
+hwire m2 $yhenstrip [expr {$xbypasshen - 0.15}] [expr {$xhen + 0.15}]
+via via2 $xhen $yhenstrip
+hwire m2 $yinvpgate [expr {$xinvp - 0.15}] [expr {$xhen + 0.15}]
+via via2 $xhen $yinvpgate
+metal_stack $xbypassrise $ylowstrip
+
+# hen_n: bypass gate, inverter pfet's drain, and up on metal3 to the
+# inverter nfet in the hold row
+set yhennlink [expr {$ypdev + [g plong r0] - 0.6}]
+vwire m2 $xbypass $yhennlink $ybypassgate
+hwire m2 $yhennlink [expr {$xbypass - 0.15}] [expr {$xinvphen + 0.15}]
+vwire m2 $xinvphen $yhennlink $ylowstrip
+metal_stack $xinvphen $ylowstrip
+set yninv -3.0
+place ncmp $xinvp $yninv
+set yninvgate [gate_pad ncmp $xinvp $yninv]
+source_tie ncmp $xinvp $yninv 1
+ring_tie ncmp $xinvp $yninv 1 0.1
+set yninvstrip [expr {$yninv + ([g ncmp d0] + [g ncmp d1]) / 2.0}]
+vwire m3 $xinvphen $ylowstrip $yninvstrip
+metal_stack $xinvphen $yninvstrip
+hwire m2 $yninvgate [expr {$xinvp - 0.15}] [expr {$xhen + 0.15}]
+via via2 $xhen $yninvgate
+
+# HEN onto the CMP-to-bus switch
+hwire m2 $yselgate [expr {$xhen - 0.15}] [expr {$xi8 + 0.15}]
+via via2 $xhen $yselgate
+
+set xwellright [expr {$xinvp + [g plong half] + 0.2}]
+rect nwell 0.0 [expr {$ybankbottom - 0.2}] $xwellright [expr {$ybanktop + 0.2}]
+
+# VDD strap under the well, joined to the VDD strap on top by metal2 beyond
+# the right edge
+set xvddedge [expr {$xright + 0.3}]
+rect m1 0 $yvddlow0 [expr {$xvddedge + 0.2}] $yvddlow1
+rect m1 $xright $yvdd0 [expr {$xvddedge + 0.2}] $yvdd1
+via via1 $xvddedge [expr {($yvdd0 + $yvdd1) / 2.0}]
+via via1 $xvddedge [expr {($yvddlow0 + $yvddlow1) / 2.0}]
+vwire m2 $xvddedge [expr {($yvddlow0 + $yvddlow1) / 2.0}] [expr {($yvdd0 + $yvdd1) / 2.0}]
+
+# RAMP STRING AND CAPACITOR
+# The string is 25 res_xhigh_po segments of 50 um in one array with a dummy
+# segment at each end, joined in series alternately at the top and the
+# bottom: RAMP at the top of segment 1, ramp_rise at the top between
+# segments 18 and 19, and HEN at the bottom of segment 25. The capacitor is
+# three 15/20 nfets stacked ring to ring beside it, gates on RAMP.
+set respitch 0.83
+set resend 25.995
+set reshalf 27.91
+set ressegments 27
+set reshalfwidth [expr {($ressegments - 1) / 2.0 * $respitch + 1.005}]
+set ylowtop [expr {$yvddlow0 - 1.5}]
+set xres [expr {0.2 + $reshalfwidth}]
+set yres [expr {$ylowtop - $reshalf}]
+set resring [expr {($ressegments - 1) / 2.0 * $respitch + 0.74}]
+cellname create rampres
+load rampres
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_xhigh_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] \
+    [list l 50 nx $ressegments]]
+load $top
+place rampres $xres $yres
+proc segment {k} {
+    return [expr {$::xres + ($k - ($::ressegments - 1) / 2.0) * $::respitch}]
+}
+set yrestop [expr {$yres + $resend}]
+set yresbottom [expr {$yres - $resend}]
+for {set k 1} {$k < 25} {incr k} {
+    set y [expr {$k % 2 ? $yresbottom : $yrestop}]
+    rect m1 [expr {[segment $k] - 0.125}] [expr {$y - 0.5}] [expr {[segment [expr {$k + 1}]] + 0.125}] [expr {$y + 0.5}]
+}
+foreach end {-1 1} {
+    set y [expr {$yres + $end * $resend}]
+    rect m1 [expr {$xres - $resring - 0.2}] [expr {$y - 0.5}] [expr {[segment 0] + 0.125}] [expr {$y + 0.5}]
+    mcon [expr {$xres - $resring}] $y 0.17 0.6
+    set last [expr {$ressegments - 1}]
+    rect m1 [expr {[segment $last] - 0.125}] [expr {$y - 0.5}] [expr {$xres + $resring + 0.2}] [expr {$y + 0.5}]
+    mcon [expr {$xres + $resring}] $y 0.17 0.6
+}
+
+# Capacitor
+set xcap [expr {$xres + $reshalfwidth + 0.5 + [g ncap half]}]
+set cappitch [expr {[g ncap r1] - [g ncap r0]}]
+set ycap0 [expr {$ylowtop - [g ncap r1] - 0.085}]
+set ycaplast [expr {$ycap0 - 2 * $cappitch}]
+for {set k 0} {$k < 3} {incr k} {
+    set y [expr {$ycap0 - $k * $cappitch}]
+    place ncap $xcap $y
+    source_tie ncap $xcap $y -1
+    source_tie ncap $xcap $y 1
+    set ycapgate [gate_pad ncap $xcap $y]
+}
+
+# RAMP: down from the hold row on metal3, across the string's top on
+# metal2, and down the capacitor's gate pads
+set yramplow [expr {$ylowtop + 0.3}]
+via via2 $xrampdown $yrampline
+vwire m3 $xrampdown $yramplow $yrampline
+via via2 $xrampdown $yramplow
+hwire m2 $yramplow [expr {[segment 1] - 0.15}] [expr {$xcap + 0.15}]
+vwire m2 [segment 1] $yrestop $yramplow
+via via1 [segment 1] $yrestop
+vwire m2 $xcap [expr {$ycaplast + [g ncap gate]}] $yramplow
+
+# ramp_rise: from the string's top to the bypass on metal3
+set xrise [expr {([segment 18] + [segment 19]) / 2.0}]
+set yriselink [expr {$yrestop + 0.9}]
+metal_stack $xrise $yrestop
+vwire m3 $xrise $yriselink $yrestop
+hwire m3 $yriselink [expr {$xrise - 0.15}] [expr {$xbypassrise + 0.15}]
+vwire m3 $xbypassrise $yriselink $ylowstrip
+
+# HEN: from the string's bottom to the metal3 riser and the pin
+set ybottom [expr {$yres - $reshalf - 3.2}]
+set yhenlow [expr {$yres - $reshalf - 0.8}]
+via via1 [segment 25] $yresbottom
+vwire m2 [segment 25] $yhenlow $yresbottom
+hwire m2 $yhenlow [expr {[segment 25] - 0.15}] [expr {$xhen + 0.15}]
+via via2 $xhen $yhenlow
+vwire m3 $xhen $yhenlow $yninvgate
+vwire m2 $xhen $ybottom $yhenlow
+port HEN m2 [expr {$xhen - 0.15}] $ybottom [expr {$xhen + 0.15}] [expr {$ybottom + 0.5}]
+
+# VSS strap under the string and capacitor, joined to the top strap by
+# metal2 down the left edge
+set yvsslow1 [expr {$yhenlow - 0.6}]
+set yvsslow0 [expr {$yvsslow1 - 1.2}]
+rect m1 0 $yvsslow0 $xright $yvsslow1
+set yresringbottom [expr {$yres - $resend - 1.3}]
+foreach x [list [expr {$xres - $resring}] [expr {$xres + $resring}]] {
+    rect m1 [expr {$x - 0.25}] $yvsslow1 [expr {$x + 0.25}] [expr {$yres - $resend + 0.5}]
+}
+set ycapbottom [expr {$ycaplast + [g ncap r0]}]
+mcon [expr {$xcap - [g ncap rx]}] $ycapbottom 0.17 0.17
+rect m1 [expr {$xcap - [g ncap rx] - 0.25}] $yvsslow1 [expr {$xcap - [g ncap rx] + 0.25}] [expr {$ycapbottom + 0.085}]
+via via1 0.3 0.6
+via via1 0.3 [expr {($yvsslow0 + $yvsslow1) / 2.0}]
+vwire m2 0.3 [expr {($yvsslow0 + $yvsslow1) / 2.0}] 0.6
 
 # WELL
 rect nwell 0 [expr {$pbottom - 0.18}] $xright [expr {$ptop + 0.18}]

@@ -37,7 +37,7 @@ XRETLINE4 RETFAR4 RET4 VSS alc_line
 XRETLINE5 RETFAR5 RET5 VSS alc_line
 
 * OBSERVATION
-XMUX VDD VSS RET0 RET1 RET2 RET3 RET4 RET5 RR SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 TPEN CMPEN TP CMP alc_mux
+XMUX VDD VSS RET0 RET1 RET2 RET3 RET4 RET5 RR SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 TPEN CMPEN HEN TP CMP alc_mux
 XWIN VDD VSS WEN RREN_B CMP RR ABOVE_LO ABOVE_HI alc_window
 
 .ends alcbiastree
