@@ -16,6 +16,13 @@ deviation comes where the hold current rises from nothing to the replicas'
 250 nA, while RET is still under 0.1 V. At tt the tail reads +4.9% at 288 us,
 8 us after HEN rises, and -1.6% near the end of the slower fall.
 
+The whole circuit shows the same. In a scratch checkout of the sequencer's
+branch at commit 8a01efa (these holds, the core's 50 nA RR and the eight-cycle
+warm-up), `signoff sim signoff/alcbiastree.toml top --corner CORNER
+--samples 0` set all six pass bits in 59.5 cycles at tt, ss_cold and ff_hot,
+and every delivered branch stayed within 0.06% in 2 us averages, but
+background_dip read 4.98%, 4.81% and 5.13% from the OTA tail copy alone.
+
 The cause is the replica itself. Its lower devices, four stacks of two
 W 2 um L 16 um fingers with their gates on IN, hold an inversion layer at
 both ends while their drain sits at VSS, and lose the drain end of it once
