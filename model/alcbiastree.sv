@@ -36,11 +36,11 @@ module alcbiastree #(
 
   // PARAMETERS
   // Defaults are the fit at the typical corner (tt, 1.8 V, 27 C) made by
-  // the model bench of "signoff run signoff/alcbiastree.toml" on the working
-  // tree of the commit that added the start-up's loop tie, with every analog
-  // cell extracted. window_tau_us and hold_tau_us are not
-  // fitted. The model bench passes each corner's fit as plusargs of the same
-  // names.
+  // the model bench of "signoff sim signoff/alcbiastree.toml model --corner
+  // tt" on the commit that merged the mux's holds into the sequencer's
+  // branch, with every analog cell extracted. window_tau_us and hold_tau_us
+  // are not fitted. The model bench passes each corner's fit as plusargs of
+  // the same names.
   real branch_na [6];
   real rr_na;             // reference replica, one unit, a fifth of a branch
   real line_per_v;        // s in I0 (1 + s (VDD - 1.8))
@@ -56,7 +56,7 @@ module alcbiastree #(
   real supply_na;         // idle, RR into the window's dummy diode included
   real window_na;         // window's own bias while enabled
   real hold_gain;         // hold current against the replica currents it holds
-  real hold_tau_us;       // the holds' ramp
+  real hold_tau_us;       // the holds' ramp, the mux's RC as it rises
   real pd_tau_us;         // decay of every current in power-down
   real trim_step;         // a in g = 1 + a (TRIM - 16) + b (TRIM - 16)^2
   real trim_bow;          // b
@@ -64,25 +64,25 @@ module alcbiastree #(
   initial begin
     real value;
 
-    branch_na      = '{247.60, 247.60, 247.60, 247.60, 247.60, 247.60};
-    rr_na          = 49.52;
-    line_per_v     = 0.018039;
-    vdd_min        = 1.1019;
-    start_delay_us = 42.11;
-    start_tau_us   = 24.59;
-    rdy_delay_us   = 54.54;
-    copy_gain      = 1.00126;
-    rr_copy_gain   = 0.99997;
-    window_lo      = 0.85703;
-    window_hi      = 1.14352;
+    branch_na      = '{247.59, 247.59, 247.59, 247.59, 247.59, 247.59};
+    rr_na          = 49.526;
+    line_per_v     = 0.017987;
+    vdd_min        = 1.1045;
+    start_delay_us = 40.29;
+    start_tau_us   = 18.95;
+    rdy_delay_us   = 51.63;
+    copy_gain      = 1.00127;
+    rr_copy_gain   = 0.99986;
+    window_lo      = 0.84949;
+    window_hi      = 1.13444;
     window_tau_us  = 5.0;
-    supply_na      = 190.0;
-    window_na      = 0.0;
-    hold_gain      = 1.0;
-    hold_tau_us    = 20.0;
-    pd_tau_us      = 0.0268;
-    trim_step      = 0.014606;
-    trim_bow       = 2.80e-5;
+    supply_na      = 189.89;
+    window_na      = 94.44;
+    hold_gain      = 1.0025;
+    hold_tau_us    = 37.0;
+    pd_tau_us      = 0.0252;
+    trim_step      = 0.014626;
+    trim_bow       = 2.78e-5;
 
     for (int k = 0; k < 6; k++) begin
       value = branch_na[k];
