@@ -37,8 +37,8 @@ module alcbiastree #(
   // PARAMETERS
   // Defaults are the fit at the typical corner (tt, 1.8 V, 27 C) made by
   // the model bench of "signoff sim signoff/alcbiastree.toml model --corner
-  // tt" on the commit that merged the mux's holds into the sequencer's
-  // branch, with every analog cell extracted. window_tau_us and hold_tau_us
+  // tt" on the sequencer's branch once the core's RR and the mux's holds
+  // were merged into it, with every analog cell extracted. window_tau_us and hold_tau_us
   // are not fitted. The model bench passes each corner's fit as plusargs of
   // the same names.
   real branch_na [6];
