@@ -38,9 +38,9 @@ module alcbiastree #(
   // Defaults are the fit at the typical corner (tt, 1.8 V, 27 C) made by
   // the model bench of "signoff sim signoff/alcbiastree.toml model --corner
   // tt" on the sequencer's branch once the core's RR and the mux's holds
-  // were merged into it, with every analog cell extracted. window_tau_us and hold_tau_us
-  // are not fitted. The model bench passes each corner's fit as plusargs of
-  // the same names.
+  // were merged into it, with every analog cell extracted. window_tau_us
+  // and hold_tau_us are not fitted. The model bench passes each corner's
+  // fit as plusargs of the same names.
   real branch_na [6];
   real rr_na;             // reference replica, one unit, a fifth of a branch
   real line_per_v;        // s in I0 (1 + s (VDD - 1.8))
