@@ -28,13 +28,13 @@ save v(above_lo) v(above_hi) v(pass0) v(pass1) v(pass2) v(pass3) v(pass4) v(pass
 tran 0.2u 1.33m uic
 
 * SUPPLY LESS THE DELIVERED BRANCHES, BEFORE AND AFTER THE RUN
-* The last slot ends about 1115 us, and the holds have ramped down by 1240 us.
+* The last slot ends at about 1115 us, and the holds' supply is back to idle by about 1240 us at tt.
 let delivered = i(VB0) + i(VB1) + i(VB2) + i(VB3) + i(VB4) + i(VB5)
 let own = i(VIDD) - delivered
 meas tran idle avg own from=420u to=500u
 let idle_na = idle*1e9
 print idle_na
-meas tran idle_after avg own from=1250u to=1330u
+meas tran idle_after avg own from=1270u to=1330u
 let idle_after_run_na = idle_after*1e9
 print idle_after_run_na
 
@@ -43,7 +43,7 @@ set clock_period = 10u
 set before_from = 420u
 set before_to = 500u
 set dip_from = 520u
-set dip_to = 1240u
+set dip_to = 1260u
 .endc
 .include benches/measure/pass_bits.spice
 .include benches/measure/cycles.spice
