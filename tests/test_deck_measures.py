@@ -64,22 +64,46 @@ class Settle(DeckMeasureCase):
 
 
 class Dip(DeckMeasureCase):
+    # Signals 0 to 5 are VB0 to VB5 and signal 6 is VTAIL.
 
-    def test_worst_on_branch_1(self):
-        figures = self.figures("dip_branch1_worst.sp")
-        self.assertAlmostEqual(figures["dip_pct"][0], 10.0, delta=0.05)
+    def assertDip(self, name, percent, signal, delta=0.01):
+        figures = self.figures(name)
+        self.assertAlmostEqual(figures["background_dip_pct"][0], percent, delta=delta)
+        self.assertEqual(figures["background_dip_signal"], [signal])
 
-    def test_worst_on_branch_4(self):
-        figures = self.figures("dip_branch4_worst.sp")
-        self.assertAlmostEqual(figures["dip_pct"][0], 10.0, delta=0.05)
+    def assertVoidedDip(self, name):
+        figures, errors = run_deck(name)
+        self.assertTrue(errors, f"{name} ran clean, but its input is broken")
+        self.assertNotIn("background_dip_pct", figures)
 
-    def test_rise_and_short_kick_are_no_dip(self):
-        figures = self.figures("dip_rise_and_kick.sp")
-        self.assertGreaterEqual(figures["dip_pct"][0], 0.0)
-        self.assertLess(figures["dip_pct"][0], 0.2)
+    def test_branch_drop(self):
+        self.assertDip("dip_branch1_drop.sp", 10.0, 1)
 
-    def test_unset_windows_void_run(self):
-        self.assertVoided("dip_unset_windows.sp")
+    def test_tail_rise(self):
+        self.assertDip("dip_tail_rise.sp", 8.0, 6)
+
+    def test_tail_rise_worse_than_earlier_branch_drop(self):
+        self.assertDip("dip_branch0_then_tail.sp", 6.0, 6)
+
+    def test_branch_rise_worse_than_earlier_tail_drop(self):
+        self.assertDip("dip_tail_then_branch0.sp", 6.0, 0)
+
+    def test_two_us_pulse_outweighs_a_deeper_one_us_pulse(self):
+        self.assertDip("dip_two_us_pulse.sp", 10.0, 3, delta=0.05)
+
+    def test_short_kick_is_averaged_out(self):
+        figures = self.figures("dip_short_kick.sp")
+        self.assertLess(figures["background_dip_pct"][0], 0.2)
+        self.assertGreater(figures["background_dip_pct"][0], 0.05)
+
+    def test_missing_tail_voids_run(self):
+        self.assertVoidedDip("dip_no_tail.sp")
+
+    def test_unset_end_voids_run(self):
+        self.assertVoidedDip("dip_unset_end.sp")
+
+    def test_windows_past_the_end_void_run(self):
+        self.assertVoidedDip("dip_past_end.sp")
 
 
 class PassBits(DeckMeasureCase):
@@ -208,6 +232,55 @@ class PowerDown(DeckMeasureCase):
 
     def test_branch_off_before_power_down_voids_run(self):
         self.assertVoided("powerdown_not_running.sp")
+
+
+class SupplyStep(DeckMeasureCase):
+    # Each case settles at its new level from 350 us to 400 us, so the deviation is against that.
+
+    def test_overshoot_on_branch_1(self):
+        self.assertAlmostEqual(self.figures("step_branch1_worst.sp")["step_pct"][0], 12.0, delta=0.01)
+
+    def test_dip_on_branch_4(self):
+        self.assertAlmostEqual(self.figures("step_branch4_worst.sp")["step_pct"][0], 15.0, delta=0.01)
+
+    def test_level_before_the_step_counts(self):
+        self.assertAlmostEqual(self.figures("step_level_change.sp")["step_pct"][0], 4.1667, delta=0.1)
+
+    def test_second_step_keeps_nothing_of_the_first(self):
+        figures = self.figures("step_two_steps.sp")
+        self.assertAlmostEqual(figures["first"][0], 8.0, delta=0.01)
+        self.assertAlmostEqual(figures["second"][0], 2.0, delta=0.01)
+
+    def test_window_past_end_voids_run(self):
+        self.assertVoided("step_window_outside.sp")
+
+    def test_missing_ammeter_voids_run(self):
+        self.assertVoided("step_missing_ammeter.sp")
+
+
+class Brownout(DeckMeasureCase):
+    # The supply returns at 120 us in every case.
+
+    def test_branch_2_last_branch_5_highest(self):
+        figures = self.figures("brownout_branch2_last.sp")
+        self.assertAlmostEqual(figures["brownout_us"][0], 180.0, delta=0.1)
+        self.assertAlmostEqual(figures["brownout_peak_pct"][0], 130.0, delta=0.05)
+
+    def test_branch_0_last_branch_3_highest(self):
+        figures = self.figures("brownout_branch0_last.sp")
+        self.assertAlmostEqual(figures["brownout_us"][0], 130.0, delta=0.1)
+        self.assertAlmostEqual(figures["brownout_peak_pct"][0], 115.0, delta=0.05)
+
+    def test_branches_that_stay_in_band(self):
+        figures = self.figures("brownout_in_band.sp")
+        self.assertEqual(figures["brownout_us"][0], 0.0)
+        self.assertAlmostEqual(figures["brownout_peak_pct"][0], 104.0, delta=0.05)
+
+    def test_window_past_end_voids_run(self):
+        self.assertVoided("brownout_window_outside.sp")
+
+    def test_branch_that_never_returns_voids_run(self):
+        self.assertVoided("brownout_no_restart.sp")
 
 
 if __name__ == "__main__":
