@@ -27,6 +27,8 @@ let pair_pct = 200*(first - last)/(first + last)
 print pair_pct
 let branch_na = first*1e9
 print branch_na
+let rr_ratio_pct = 100*(5*i(VRR)/first - 1)
+print rr_ratio_pct
 let across_rx = v(xcore.xref.nr) - v(xcore.xref.nc0)
 let across_rc = v(xcore.xref.nc0)
 let celsius = v(tempnode)

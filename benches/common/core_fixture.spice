@@ -13,8 +13,9 @@ CRDY rdy_logic 0 5f
 
 * RR INTO AN NFET DIODE
 * The window's RR diode unit, its next stage in idle and in a run.
-XRRLOWER rrmid rr 0 0 sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRRUPPER rr rr rrmid 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+VRR rr rrload 0
+XRRLOWER rrmid rrload 0 0 sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRRUPPER rrload rrload rrmid 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 XL0 out0 far0 0 alc_line
 XL1 out1 far1 0 alc_line
