@@ -13,7 +13,7 @@ module alc_selftest (
   output logic [6:0] sel,
   output logic       tp_en,
   output logic       cmp_en,
-  output logic       rr_en,      // RR away from the window's dummy diode
+  output logic       rr_en,      // RR off its idle path, to the mux unless win_en
   output logic       win_en,
   output logic       hold_en     // holds on the unselected RET lines
 );

@@ -15,9 +15,12 @@ consumer by a receiver: a self-cascoded local nfet diode with an equal
 observation replica beside it. The replica copies the current that actually
 arrived, so an open, leaky or lifted branch shows up where a supply-current
 test would not. A transmission-gate mux brings one replica to the test pin TP
-or to a window comparator whose thresholds are 6/7 and 8/7 of a replica of the
-reference current. A SystemVerilog sequencer steps the mux and latches six
-pass bits. PD powers the analog part down to leakage, and TRIM[4:0], set
+or to a window comparator whose thresholds are 6/7 and 8/7 of five times RR,
+a one-unit replica of the reference that runs all the time into the window's
+own diode, so a run switches nothing on the fan-out's bias. During a run the
+mux holds every unselected replica line at the comparator's level, on a ramp
+of about 50 us that HEN starts and stops. A SystemVerilog sequencer steps the
+mux and latches six pass bits. PD powers the analog part down to leakage, and TRIM[4:0], set
 from the chip's fuses, moves the reference in steps of about 1.5% of the
 branch.
 
@@ -25,15 +28,16 @@ branch.
           alc_core (drawn)
           +-------------+   +----------------+  PB, PC  +--------------------+
 VDD ----->| alc_startup |-->| alc_reference  |--------->| alc_fanout         |-- OUT[5:0] -- 1.5 mm --> alc_receiver x6 (drawn) --> IN[5:0] to the OTAs
-          | RDY         |   | beta multiplier|          | 35 cascoded units  |                              |
-          +-----+-------+   +----------------+          | RR: 5 units, RREN  |-- RR --+              RET[5:0], 1.5 mm back
+          | RDY         |   | beta multiplier|          | 31 cascoded units  |                              |
+          +-----+-------+   +----------------+          | RR: 1 unit, always |-- RR --+              RET[5:0], 1.5 mm back
                 |                                        +--------------------+        |                      |
                 | RDY                                                                  v                      v
- clk, start,    v                                  SEL[6:0], TPEN, CMPEN         +-----------+
+ clk, start,    v                                  SEL[6:0], TPEN, CMPEN, HEN    +-----------+
  msel[2:0] -> alc_selftest (SystemVerilog) ------------------------------------> |  alc_mux  |--- TP (tester, 0.9 V)
-                ^      pass[5:0]                    RREN, WEN                    +-----+-----+
+                ^      pass[5:0]                    RREN_B, WEN                  |  + holds  |
+                |                                                                +-----+-----+
                 |                                                                      | CMP
-                +---- above_lo, above_hi <---- alc_window (6/7 and 8/7 of RR) <-------+
+                +---- above_lo, above_hi <---- alc_window (6/7 and 8/7 of 5 x RR) <---+
 ```
 
 ## Pins and modes
@@ -51,8 +55,8 @@ VDD ----->| alc_startup |-->| alc_reference  |--------->| alc_fanout         |--
 | Mode | Entered by | What the block does |
 |---|---|---|
 | normal | PD low, RDY high | six branches delivered, the self-test idle, every mux switch open |
-| self-test | start high | the sequencer brings each replica to the window in turn and sets a pass bit for each branch within 6/7 and 8/7 of RR, in at most 64 cycles |
-| observe | msel 0 to 6 | one replica (0 to 5) or RR (6) on TP for the tester; msel 7 leaves TP open |
+| self-test | start high | the sequencer brings each replica to the window in turn and sets a pass bit for each branch within 6/7 and 8/7 of five times RR, in at most 64 cycles; the unselected replica lines are held at the window's level on a ramp, and the mux draws about 1 to 1.7 uA while they are |
+| observe | msel 0 to 6 | one replica (0 to 5) or RR (6, a fifth of a branch) on TP for the tester; msel 7 leaves TP open |
 | power-down | PD high | every branch below 0.5 nA and the analog part below 5 nA; release is a fresh start-up, and a run cut by PD sets no pass bit until a new run completes |
 | trim | TRIM[4:0] | set once from the fuses; the tester measures branch 0's copy on TP at 0.9 V and picks the code nearest 250 nA ([trim description](doc/trim.rst)) |
 
@@ -214,14 +218,14 @@ off. SIGNOFF OPEN means that every failing item is on the open list in
 | alc_reference | spice/alc_reference.spice | VDD VSS PB PC SU NY |
 | alc_trim | spice/alc_trim.spice | VDD VSS SU NY PB TRIM0..TRIM4 |
 | alc_startup | spice/alc_startup.spice | VDD VSS PD PB PC SU RDY |
-| alc_fanout | spice/alc_fanout.spice | VDD VSS PB PC RREN RREN_B OUT0..OUT5 RR |
-| alc_core | spice/alc_core.spice | VDD VSS PD TRIM0..TRIM4 RREN RREN_B RDY OUT0..OUT5 RR |
+| alc_fanout | spice/alc_fanout.spice | VDD PB PC OUT0..OUT5 RR |
+| alc_core | spice/alc_core.spice | VDD VSS PD TRIM0..TRIM4 RDY OUT0..OUT5 RR |
 | alc_receiver | spice/alc_receiver.spice | IN RET VSS |
-| alc_mux | spice/alc_mux.spice | VDD VSS RET0..RET5 RR SEL0..SEL6 TPEN CMPEN TP CMP |
-| alc_window | spice/alc_window.spice | VDD VSS EN CMP RR ABOVE_LO ABOVE_HI |
+| alc_mux | spice/alc_mux.spice | VDD VSS RET0..RET5 RR SEL0..SEL6 TPEN CMPEN HEN TP CMP |
+| alc_window | spice/alc_window.spice | VDD VSS EN RREN_B CMP RR ABOVE_LO ABOVE_HI |
 | alc_line | spice/alc_line.spice | A B VSS (estimated 1.5 mm met2 line) |
 | alcbiastree | spice/alcbiastree.spice | analog top: VDD VSS PD TRIM0..TRIM4, logic-side pins, FAR0..5, IN0..5, TP |
-| alc_selftest | rtl/alc_selftest.sv | clk rdy pd start msel[2:0] above_lo above_hi, pass[5:0] sel[6:0] tp_en cmp_en rr_en win_en |
+| alc_selftest | rtl/alc_selftest.sv | clk rdy pd start msel[2:0] above_lo above_hi, pass[5:0] sel[6:0] tp_en cmp_en rr_en win_en hold_en |
 | alcbiastree (model) | model/alcbiastree.sv | real-valued vdd, clk start msel[2:0] pd trim[4:0], branch held for fault studies; branch, test-pin and supply currents, rdy pass[5:0] and the mux and window controls |
 | alc_logic | spice/alc_logic.spice | d_cosim wrapper of alc_selftest with 5 ns bridges and sky130_fd_sc_hd buffers |
 
@@ -232,8 +236,14 @@ the kit models fingers and stacks apart from one wide device (one W 4 um
 L 16 um device under a W 16 um L 1 um device read 12 to 15% high in a scratch
 deck), and the lower devices work at a drain voltage of about 0.12 V.
 
-The sequencer has a `win_en` output beyond the plan's port list. It enables the
-window comparator during a run, and `alc_logic` brings it out as WEN.
+The sequencer has `win_en` and `hold_en` outputs beyond the plan's port list.
+`win_en` enables the window comparator during a run, and `hold_en` starts the
+mux's line holds; both are high in the warm-up and the slots, and `alc_logic`
+brings them out as WEN and HEN. `rr_en` takes RR off the window's diode, and
+only observe with msel 6 leaves it so; `alc_logic` brings it out inverted as
+RREN_B. The holds ramp down by their own RC once HEN falls, so a run that
+ends in any way (all six slots, start falling, power-down) needs no clock
+to leave them off.
 
 ## Files
 
