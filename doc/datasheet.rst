@@ -21,7 +21,10 @@ table below).
 
 Every replica, and a replica RR of the reference current, can be routed
 through a transmission-gate mux to the analog test pin TP or to a window
-comparator. The window trips at 6/7 and 8/7 of RR. The sequencer
+comparator. RR is one fan-out unit, a fifth of a branch, that runs all the
+time into the window's own nfet diode, and the window's pfet mirror divides
+the observed current by five, so the window trips at 6/7 and 8/7 of five
+times RR. Only observe with msel 6 takes RR off that diode, to TP. The sequencer
 (rtl/alc_selftest.sv) steps the mux through the six branches after a start
 pulse and sets one pass bit for each branch that lies inside the window.
 While no run is active its clock is gated by a sky130_fd_sc_hd__dlclkp cell
@@ -226,6 +229,48 @@ The replica reads branch 0 within 0.15% at every corner (row
 testpin_copy), so the reading on TP stands for the delivered branch.
 
 .. include:: datasheet_modes.rst
+
+Self-test while converting, and supply steps
+--------------------------------------------
+
+A run must not disturb the OTAs that the branches bias. Nothing that a run
+switches hangs on the fan-out's bias: RR stays on the same diode from idle
+into a run, so the delivered branches move by well under 0.1% in 2 us
+averages. During a run the mux holds every unselected replica line near the
+comparator's level, so that closing a line's select moves it by millivolts.
+The holds follow an RC ramp on HEN less a follower's VGS, rise and fall over
+about 50 us without the clock, and draw nothing in idle. While they are up
+the mux draws about one replica's current for each held line (about 1 to
+1.7 uA over the corners), which the table below gives as the supply during
+a run.
+
+Each replica's turn-on, when its hold first lifts the line from VSS, gives
+up inversion charge from its gate on the consumer's diode, and the OTA's
+tail copy reads it. The row background_dip, which holds every 2 us average
+of the six branches and of the OTA tail copy to 0.5% of its level before the
+run, is therefore not met yet (the failure notes on the tail copy and on
+the replica's turn-on charge).
+
+A supply step reaches every fan-out unit's VSG through the part of PB's
+capacitance that goes to nets other than VDD. On the extracted core PB has
+about 6.0 pF in all, of which 0.32 pF goes to other nets (a small-signal
+run at 1 MHz on the extracted core at tt, the failure note on supply
+steps). The rows supply_step_small and supply_step_full take each branch's
+largest deviation from its settled level after a 50 mV step and after a
+step between 1.62 V and 1.98 V, both with 1 us edges.
+
+.. include:: datasheet_disturbances.rst
+
+Mismatch population
+-------------------
+
+The mismatch bench runs 300 fixed seeds at each corner outside CI
+(``make population``), on the extracted core and receivers. Every seed must
+give an operating point, and the table says how many did not. Sigma is the
+chip-to-chip spread of branch 0 in silicon, and the pair sigma is that of
+the difference between branches 0 and 5.
+
+.. include:: datasheet_population.rst
 
 Ground shift and noise
 ----------------------
