@@ -87,7 +87,7 @@ $(DATASHEET_PYTHON):
 # Crossings of the specification's ranges, run once outside CI
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low ff_cold_high_rc ss_hot_low_rc sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := startup line testpin window top mux powerdown
+CROSSING_BENCHES := startup line testpin window top mux powerdown supply_step
 
 crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
 
