@@ -8,7 +8,8 @@ later added three cases (R1 to R3 below), and the first chip-to-chip mismatch
 run a fourth (R4). Population runs of the first drawn design added a fifth
 (R5), the review of the temperature-flat reference added findings 11,
 12 and 16, sampling the window's spread at every corner a sixth (R6), and
-the review of power-down and trim findings 13 to 15.
+the review of power-down and trim findings 13 to 15, and the review of the
+self-test while converting and of supply steps findings 17 to 20.
 Every finding is listed with the failing case, its severity, what we did
 about it, and the bench or run that covers it. Rows named here are rows of
 ``signoff/alcbiastree.toml`` or of the locked limits it includes.
@@ -103,7 +104,9 @@ about it, and the bench or run that covers it. Rows named here are rows of
        us.
      - minor
      - RR keeps its gates on PB and is switched at its cascode drain.
-     - top bench prints dip_pct (largest 2 us average drop of any branch)
+     - top bench, row background_dip (largest 2 us average deviation of any
+       branch and of the OTA tail copy during a run); RR is now one
+       always-on unit (finding 18)
    * - 10
      - Budget lines: reference current is m UT ln K / R, comparator capture
        time, CI time.
@@ -262,3 +265,51 @@ about it, and the bench or run that covers it. Rows named here are rows of
      - CI wall time, given in the README (1488 s for the CI run of 640edf7,
        with every analog block extracted and the power-down and trim
        benches; 1267 s for 27b80af before them)
+   * - 17
+     - A 360 mV supply step with 1 us edges at ff_hot reaches every unit's
+       VSG through PB's capacitance to nets other than VDD (the self-cascode
+       drains, the trim's units and PB's wiring); a MIM alone would need
+       about 24 pF and slow the start-up past its limit.
+     - serious
+     - Not fixed yet. On the extracted core PB has about 6.0 pF, 0.32 pF of
+       it to other nets. A cascode under PB (attempt B) took the 50 mV step
+       to 0.60 to 0.93% and the full step to 4.2 to 6.3%, but missed
+       pd_release_peak and trim_step_max at ff_hot and was not landed.
+       Both rows are open.
+     - supply_step bench, rows supply_step_small and supply_step_full at
+       every corner (open), startup_fast, brownout_recovery and
+       brownout_peak; doc/failures/supply_step_pb_capacitance.rst and
+       supply_step_attempt_b.rst
+   * - 18
+     - Switching a five-unit RR at the start and end of a run moves every
+       branch by 6.7% in 2 us averages, and no ramp fits in 64 cycles.
+     - serious
+     - RR is one fan-out unit that runs all the time into the window's own
+       diode, and the window divides the observed current by five in its
+       pfet mirror. The delivered branches now stay within 0.06% in 2 us
+       averages during a run.
+     - top bench, row background_dip (open for the tail copy, see row 19);
+       idle_after_run; rr_spread in the mismatch bench; the window's
+       threshold and spread rows; selftest rows at every corner
+   * - 19
+     - Closing SEL0 with CMPEN drags RET0, and a replica line that jumps
+       from VSS to the bus kicks its consumer's tail.
+     - minor
+     - The mux holds every unselected line at the bus level on an RC ramp
+       started by HEN, and CMP waits on the hold bus during the warm-up.
+       The step at a select is now at most 16 mV. The replica's own
+       turn-on charge, about 80 fC, still moves the OTA tail copy by about
+       5% in a 2 us average, which two attempts did not cure.
+     - mux bench, rows mux_hold_step, mux_hold_settle and mux_hold_idle;
+       top bench, row background_dip (open);
+       doc/failures/mux_hold_replica_turn_on.rst and
+       background_dip_attempt_b.rst
+   * - 20
+     - The clock gate freezes a ramp counted by the sequencer, so the holds
+       would stay on in idle after some ways a run ends.
+     - minor
+     - The holds' ramps are timed in analog, so HEN falling ends them
+       without the clock.
+     - logic bench cases for each way a run ends (DONE with start high,
+       start falling in the warm-up and the slots, OBSERVE after LEAVE with
+       msel 7, power-down mid-run); row idle_after_run at tt
