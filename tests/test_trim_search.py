@@ -187,14 +187,45 @@ class OperatingPoint(unittest.TestCase):
         self.assertAlmostEqual(search.operating_point(high, 1.8)["xcore.su"], 0.21)
 
 
+class TransientStart(unittest.TestCase):
+
+    def test_running_start(self):
+        self.assertAlmostEqual(search.transient_start({"i(vb0)": [156.1e-9, 150e-9]}), 156.1)
+
+    def test_zero_current_start_fails(self):
+        # Sample 13 at ss_cold: the op ran at 156 nA, the transient started at 79 pA
+        with self.assertRaises(MeasureError):
+            search.transient_start({"i(vb0)": [7.9e-11, 150e-9]})
+
+    def test_reads_the_first_point_only(self):
+        with self.assertRaises(MeasureError):
+            search.transient_start({"i(vb0)": [1e-9, 250e-9]})
+        self.assertAlmostEqual(search.transient_start({"i(vb0)": [250e-9, 1e-9]}), 250.0)
+
+    def test_either_side_of_the_bar(self):
+        with self.assertRaises(MeasureError):
+            search.transient_start({"i(vb0)": [24.9e-9]})
+        self.assertAlmostEqual(search.transient_start({"i(vb0)": [25.1e-9]}), 25.1)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(MeasureError):
+            search.transient_start({"time": [0.0]})
+        with self.assertRaises(MeasureError):
+            search.transient_start({"i(vb0)": []})
+
+
 class Attempts(unittest.TestCase):
 
-    def test_three_ways_in_order(self):
+    def test_four_ways_in_order(self):
         ways = [way for way, options in search.ATTEMPTS]
-        self.assertEqual(ways, ["with gmin stepping", "without gmin stepping", "with a guess on PL"])
+        self.assertEqual(ways, ["with gmin stepping", "without gmin stepping", "with a guess on PL",
+                                "with a guess on PL, without gmin stepping"])
         self.assertEqual(search.ATTEMPTS[0][1], "")
         self.assertIn("gminsteps=0", search.ATTEMPTS[1][1])
         self.assertIn("v(xcore.pl)", search.ATTEMPTS[2][1])
+        self.assertNotIn("gminsteps", search.ATTEMPTS[2][1])
+        self.assertIn("v(xcore.pl)", search.ATTEMPTS[3][1])
+        self.assertIn("gminsteps=0", search.ATTEMPTS[3][1])
 
 
 if __name__ == "__main__":

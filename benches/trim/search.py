@@ -27,15 +27,20 @@ EDGE = 0.005
 # SU, the reference's diode node, runs at 0.43 to 0.45 V at code 0 at every corner; the state of
 # a fraction of a nanoamp that source stepping can find puts it near 0.075 V.
 RUNNING_SU = 0.2
+# The transient searches its own operating point, which can be the zero-current state even where
+# the op before it ran; branch 0 carries over 100 nA at code 0 at every corner when it runs.
+RUNNING_NA = 25.0
 # The ways to the operating point, tried in turn. Gmin stepping can land on a false point of
 # res_xhigh_po, internal nodes tens of volts out; source stepping alone then finds the running
 # one, but at two slow parts of 30 it found the state of a fraction of a nanoamp (the failure note
 # on the start-up detector's dead state). A guess on the loop's own diode PL, which the shared
-# guess leaves free, leads gmin stepping to the running point there.
+# guess leaves free, leads gmin stepping to the running point there. One slow part with the
+# always-on RR unit needs the guess and source stepping together.
 ATTEMPTS = [
     ("with gmin stepping", ""),
     ("without gmin stepping", ".option gminsteps=0"),
     ("with a guess on PL", ".nodeset v(xcore.pl)={vdd-1.07}"),
+    ("with a guess on PL, without gmin stepping", ".nodeset v(xcore.pl)={vdd-1.07}\n.option gminsteps=0"),
 ]
 
 
@@ -188,6 +193,16 @@ def operating_point(log, vdd):
     return values
 
 
+def transient_start(table):
+    """Branch 0 at the transient's first point, in nA; the zero-current state fails the run."""
+    if "i(vb0)" not in table or not table["i(vb0)"]:
+        raise MeasureError("no i(vb0) in the run's table")
+    current = table["i(vb0)"][0] * 1e9
+    if not math.isfinite(current) or current < RUNNING_NA:
+        raise MeasureError(f"the transient starts with branch 0 at {current:.4g} nA: the reference is not running")
+    return current
+
+
 # SEARCH
 
 def code_currents(table, spans):
@@ -245,12 +260,13 @@ def main():
     for attempt, (way, options) in enumerate(ATTEMPTS):
         try:
             operating_point(simulate(folder, deck(title, vdd, options)), vdd)
+            table = measure.read_table(folder / "run.txt")
+            transient_start(table)
             break
         except MeasureError as error:
             if attempt == len(ATTEMPTS) - 1:
                 raise
             print(f"run {way} refused ({error}); again {ATTEMPTS[attempt + 1][0]}")
-    table = measure.read_table(folder / "run.txt")
     currents = code_currents(table, windows())
     code, error = nearest(currents)
     ratios = step_ratios(currents)
