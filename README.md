@@ -193,6 +193,7 @@ is obstruction. The sizes and pins below are read from the abstracts that
 | `make test` | builds the sequencer and the layouts and runs `signoff run` on each configuration in `signoff/`, as CI does |
 | `make check` | the known-answer tests of the project's own measurement code (part of `make test`) |
 | `make crossings` | runs each block's shortest bench once at the crossings in `crossings/crossings.toml`, outside CI |
+| `make population` | runs the mismatch bench at 300 seeds at each corner and writes the datasheet's population table with its command and commit, outside CI |
 | `make ripple` | fits the model at tt and runs it for 1 s with 50 Hz supply ripple, writing `doc/ripple.rst`, outside CI |
 | `make datasheet RUN="..."` | after `make test`, sweeps the branch current and runs the noise bench, then writes the datasheet's tables and curves, outside CI |
 
