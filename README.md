@@ -71,78 +71,96 @@ integrates with gear (the configurations' [spice] options), because the
 trapezoidal rule rang on the branch currents at ss_cold. Signoff's own table
 labels every simulated row "on the schematic", since the configuration is of
 kind models; its footnotes name the cells that were simulated from SPICE.
-Mismatch rows use 30 fixed-seed samples at tt, the window's two spread rows
-30 at each corner, the silicon population row 30 at each corner, and the
+Mismatch rows use 30 fixed-seed samples at tt, the window's two spread rows,
+the silicon population row and rr_spread 30 at each corner, and the
 three trim rows 30 at each corner at 27 C. The power-down rows hold PD high
 in the powerdown and pd_selftest benches; every other row runs at code 16
 with PD low. The model, logic and flow rows come from the project's own
 commands, which run at no analog corner, so signoff lists them under tt.
-The figures come from `bash .ci/run` in a fresh clone of commit 640edf7
+The figures come from `bash .ci/run` in a fresh clone of commit 059e28b
 beside a read-only copy of the shared folder, with CI=true and no HOME. It
-took 1488 s (24 min 48 s) on 8 cores and ended in SIGNOFF PASS for alc_core,
-alc_mux, alc_receiver and alc_window, and in SIGNOFF OPEN for alcbiastree:
-every row is met but trim_error at ss_cold, the one item of the open list
-(`signoff/pending`), which the analysis and the three attempts in
-`doc/failures/` show out of reach with five bits; its best figure at ss_cold
-is 1.5 to 6.0%. The datasheet's tables and curves come from the same run.
-The commits after it change only documents.
+took 1914 s (31 min 54 s) on 8 cores, over the 30 minutes that CI aims at,
+and ended in SIGNOFF PASS for alc_core, alc_mux, alc_receiver and alc_window,
+and in SIGNOFF OPEN for alcbiastree. Every row of the specification is met
+but trim_error at ss_cold, which the analysis and the three attempts in
+`doc/failures/` show out of reach with five bits (best figure at ss_cold 0.51
+to 5.39% over 30 parts). Three project rows are open: background_dip (4.8 to
+5.1%, all from the OTA tail copy while a replica line's hold lifts it) and
+the two supply-step rows (2.6 to 4.1% and 20 to 31%), each with its
+attempts in `doc/failures/`. The planted fault on PB waits for a core that
+meets supply_step_full, and the core is over its area budget. All of these
+are on the open list (`signoff/pending`). The datasheet's tables and curves
+come from the same run. The commits after it change only documents.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Each delivered branch current, into its local diode | at least 160, at most 380 | 182.98 | nA | ss_cold | 182.98 | 343.23 | met |
 | Each branch current at typical and 27 C, untrimmed | at least 237.5, at most 262.5 | 247.62 | nA | tt | 247.62 | 247.62 | met |
-| Supply current less the delivered outputs, self-test idle | at most 500 | 142.34 | nA | tt | 142.34 | 142.34 | met |
-| Branch-to-branch mismatch, sigma of the pair difference over mean | at most 3 | 1.007 | % | tt, sigma of 30 samples | 1.007 | 1.007 | met |
-| Change of each branch across 1.62 to 1.98 V | at most 5 | 1.5004 | % | ss_cold | 0.48601 | 1.5004 | met |
-| Time after a 10 us supply ramp until every branch stays within 10% of its final value | at most 500 | 179.36 | us | ss_cold | 62.796 | 179.36 | met |
-| Test-pin copy against the branch it mirrors, pin at 0.9 V | at most 3 | 0.14815 | % | ff_hot | 0.10761 | 0.14815 | met |
+| Supply current less the delivered outputs, self-test idle | at most 500 | 191.94 | nA | tt | 191.94 | 191.94 | met |
+| Branch-to-branch mismatch, sigma of the pair difference over mean | at most 3 | 0.80368 | % | tt, sigma of 30 samples | 0.80368 | 0.80368 | met |
+| Change of each branch across 1.62 to 1.98 V | at most 5 | 1.19 | % | ss_cold | 0.48287 | 1.19 | met |
+| Time after a 10 us supply ramp until every branch stays within 10% of its final value | at most 500 | 162.97 | us | ss_cold | 52.677 | 162.97 | met |
+| Test-pin copy against the branch it mirrors, pin at 0.9 V | at most 3 | 0.14891 | % | ff_hot | 0.1081 | 0.14891 | met |
 | Whole circuit with the sequencer: pass bits set after power-up and self-test, typical corner | at least 6 | 6 |  | tt | 6 | 6 | met |
 | Whole circuit with the sequencer: pass bits set after power-up and self-test | at least 6 | 6 |  | tt | 6 | 6 | met |
-| Clock cycles from start until all six pass bits are set, fault-free | at most 64 | 55.501 | cycles | ss_cold | 55.5 | 55.501 | met |
+| Clock cycles from start until all six pass bits are set, fault-free | at most 64 | 59.501 | cycles | ss_cold | 59.5 | 59.501 | met |
 | Self-test fails the one branch held low, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met |
 | Level at which the faulty branch is held, against its fault-free value | at most 70 | 68.915 | % | ff_hot | 67.684 | 68.915 | met |
 | Self-test fails the one branch held high, and only that one | at least 1 | 1 |  | tt | 1 | 1 | met |
 | Level at which the faulty branch is held, against its fault-free value | at least 130 | 130.82 | % | ff_hot | 130.82 | 133.02 | met |
 | Local diode gm across 0 to 70 C against its 27 C value | at most 10 | 0.40573 | % | tt | 0.40573 | 0.40573 | met (stretch) |
-| Real-number model against the transistors, branch current | at most 3 | 0.35613 | % | ss_cold | 0.053114 | 0.35613 | met |
+| Real-number model against the transistors, branch current | at most 3 | 0.23086 | % | ss_cold | 0.035309 | 0.23086 | met |
 | Self-checking bench and reset test of the sequencer: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 1.2008 | ns | tt | 1.2008 | 1.2008 | met |
-| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2164 | ns | tt | 0.2164 | 0.2164 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 1.1682 | ns | tt | 1.1682 | 1.1682 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2239 | ns | tt | 0.2239 | 0.2239 | met |
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Power-up with the start pin already high: pass bits set at the end | at most 0 | 0 |  | tt | 0 | 0 | met |
-| OTA tail copying IN0 with the receiver's own pair, against branch 0 | at most 3 | 0.1987 | % | ff_hot | 0.021314 | 0.1987 | met |
-| Change of a delivered branch when its consumer's ground moves by +-50 mV against the core's | at most 0.1 | 0.025856 | % | ss_cold | 4.0384e-05 | 0.025856 | met |
-| Chip-to-chip spread of one untrimmed branch, sigma over mean (1.6%) | at most 0.016 | 0.012567 |  | tt, sigma/mean of 30 samples | 0.012567 | 0.012567 | met |
-| Low trip point of the window, observed current over RR (6/7, +-3%) | at least 0.8314, at most 0.8829 | 0.86343 |  | ss_cold | 0.85112 | 0.86343 | met |
-| High trip point of the window, observed current over RR (8/7, +-3%) | at least 1.1086, at most 1.1771 | 1.152 |  | ss_cold | 1.1367 | 1.152 | met |
-| Sigma of the low trip point under mismatch | at most 0.0086 | 0.0067466 |  | ss_cold, sigma of 30 samples | 0.0050841 | 0.0067466 | met |
-| Sigma of the high trip point under mismatch | at most 0.0114 | 0.01044 |  | ss_cold, sigma of 30 samples | 0.0077148 | 0.01044 | met |
-| Test-pin copy of branch 0 under mismatch, mean +- 3 sigma | at least -3, at most 3 | 1.5778 | % | tt, 3sigma of 30 samples | -1.2335 | 1.5778 | met |
+| OTA tail copying IN0 with the receiver's own pair, against branch 0 | at most 3 | 0.1987 | % | ff_hot | 0.021259 | 0.1987 | met |
+| Largest deviation, of either sign, of any 2 us average of every delivered branch and of the OTA tail copy during a complete self-test run, from its value before the run | at most 0.5 | 5.134 | % | ff_hot | 4.8097 | 5.134 | missed, open |
+| Supply current less the delivered outputs after a complete self-test run, once its ramps have ended | at most 230 | 191.96 | nA | tt | 191.96 | 191.96 | met |
+| Change of a delivered branch when its consumer's ground moves by +-50 mV against the core's | at most 0.1 | 0.0135 | % | ss_cold | 0.00023308 | 0.0135 | met |
+| Chip-to-chip spread of one untrimmed branch, sigma over mean (1.6%) | at most 0.016 | 0.011443 |  | tt, sigma/mean of 30 samples | 0.011443 | 0.011443 | met |
+| RR, the one-unit reference replica, against branch 0 under mismatch: five times RR over the branch, sigma | at most 2 | 1.5433 | % | ss_cold, sigma of 30 samples | 1.1443 | 1.5433 | met |
+| Low trip point of the window, observed current over RR (6/7, +-3%) | at least 0.8314, at most 0.8829 | 0.84047 |  | ff_hot | 0.84047 | 0.85942 | met |
+| High trip point of the window, observed current over RR (8/7, +-3%) | at least 1.1086, at most 1.1771 | 1.124 |  | ff_hot | 1.124 | 1.1472 | met |
+| Sigma of the low trip point under mismatch | at most 0.0086 | 0.0084689 |  | ss_cold, sigma of 30 samples | 0.0066483 | 0.0084689 | met |
+| Sigma of the high trip point under mismatch | at most 0.0114 | 0.0086767 |  | ss_cold, sigma of 30 samples | 0.0068558 | 0.0086767 | met |
+| Test-pin copy of branch 0 under mismatch, mean +- 3 sigma | at least -3, at most 3 | 1.5266 | % | tt, 3sigma of 30 samples | -1.1494 | 1.5266 | met |
 | Fault-free self-test under mismatch: pass bits set, mean over samples | at least 6 | 6 |  | tt, mean of 30 samples | 6 | 6 | met |
-| Leakage of the open mux switches into the bus, branch 0 or RR to TP and branch 0 to CMP (1% of a 250 nA branch) | at most 2.5 | 0.0517 | nA | ss_cold | 0.0007 | 0.0517 | met |
-| Drop from RR to TP, RR sourced into the tester at 0.9 V. The fan-out's RR source loses under 0.1% of its current up to 1.375 V on RR at ss_cold, the lowest supply, so the mux may drop 0.45 V | at most 0.45 | 0.044857 | V | ss_cold | 0.0009903 | 0.044857 | met |
+| Leakage of the open mux switches into the bus, branch 0 or RR to TP and branch 0 to CMP (1% of a 250 nA branch) | at most 2.5 | 0.05144 | nA | ff_hot | 0.0005 | 0.05144 | met |
+| Drop from RR to TP, RR sourced into the tester at 0.9 V. The fan-out's RR source loses under 0.1% of its current up to 1.375 V on RR at ss_cold, the lowest supply, so the mux may drop 0.45 V | at most 0.45 | 0.0095416 | V | ss_cold | 0.0001923 | 0.0095416 | met |
+| Step of a held RET line at its replica's drain when its SEL closes, 2 us average after the edge against the 2 us before it, lines 0 and 1 | at most 30 | 16.014 | mV | ff_hot | 1.5974 | 16.014 | met |
+| Time after HEN rises until a held RET line stays within 10 mV of its level at the end of an eight-cycle warm-up, so that slot 0 at 80 us sees a settled hold | at most 75 | 73.22 | us | ff_hot | 65.95 | 73.22 | met |
+| Supply current of the mux in idle after a run, once its holds have ramped down | at most 1 | 0.2603 | nA | ff_hot | 0.076056 | 0.2603 | met |
 | Time with TPEN and CMPEN both high, sequencer in d_cosim | at most 0 | 0 | ns | tt | 0 | 0 | met |
-| Lowest branch current with the resistor's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 | at least 160 | 179.77 | nA | ss_cold | 179.77 | 351.15 | met |
+| Lowest branch current with the resistor's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 | at least 160 | 179.8 | nA | ss_cold | 179.8 | 351.15 | met |
 | Highest branch current with the resistor's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 | at most 380 | 352.84 | nA | ff_hot | 181.27 | 352.84 | met |
-| Branch 0 under mismatch with res_xhigh_po's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 for Rx alone | at least 160, at most 380 | 175.64 | nA | ss_cold sample 18 | 175.64 | 360.25 | met |
-| Branch 0 under mismatch at typical and 27 C, untrimmed | at least 237.5, at most 262.5 | 242.26 | nA | tt sample 18 | 242.26 | 253.58 | met |
+| Branch 0 under mismatch with res_xhigh_po's temperature coefficient, which ngspice drops, put back from the kit's tc1 and tc2 for Rx alone | at least 160, at most 380 | 176.95 | nA | ss_cold sample 4 | 176.95 | 361.55 | met |
+| Branch 0 under mismatch at typical and 27 C, untrimmed | at least 237.5, at most 262.5 | 244.21 | nA | tt sample 4 | 244.21 | 254.69 | met |
 | Silicon resistance of the reference's Rx and Rc in series across 0 to 70 C against its 27 C value | at most 1 | 0.1613 | % | tt | 0.1613 | 0.1613 | met |
-| Supply current of the core's own transistors in power-down, PD high, the sequencer's leakage not included | at most 5 | 0.37466 | nA | ff_hot | 0.16271 | 0.37466 | met |
-| Each delivered branch in power-down, the largest of the six | at most 0.5 | 0.018554 | nA | ff_hot | 0.012403 | 0.018554 | met |
-| Time after PD falls until every branch stays within 10% of its final value | at most 500 | 143.3 | us | ss_cold | 39.301 | 143.3 | met |
-| Largest branch after PD falls, against its final value | at most 110 | 102.22 | % | ff_hot | 100 | 102.22 | met |
+| Supply current of the core's own transistors in power-down, PD high, the sequencer's leakage not included | at most 5 | 0.37447 | nA | ff_hot | 0.1625 | 0.37447 | met |
+| Each delivered branch in power-down, the largest of the six | at most 0.5 | 0.018551 | nA | ff_hot | 0.012447 | 0.018551 | met |
+| Time after PD falls until every branch stays within 10% of its final value | at most 500 | 126.74 | us | ss_cold | 34.798 | 126.74 | met |
+| Largest branch after PD falls, against its final value | at most 110 | 104.91 | % | ff_hot | 100 | 104.91 | met |
 | Pass bits set after PD rises during a self-test run, through the release, until a new run starts | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Pass bits set by the new run after a self-test cut by power-down | at least 6 | 6 |  | tt | 6 | 6 | met |
-| Branch 0 at the trim code nearest 250 nA, as a tester trims it at 27 C, against 250 nA | at most 1 | 5.9602 | % | ss_cold temp=27 sample 18 | 0.0011188 | 5.9602 | missed, open: out of reach with five bits at ss_cold |
-| Smallest step between neighbouring trim codes over all 32, against the nominal step of 1.5% of the same part's branch 0 at code 16 | at least 0.7 | 0.80732 |  | ss_cold temp=27 sample 30 | 0.80732 | 0.92608 | met |
-| Largest step between neighbouring trim codes over all 32, against the nominal step of 1.5% of the same part's branch 0 at code 16, so that a half step stays under 1% of it | at most 1.3 | 1.1838 |  | ff_hot temp=27 sample 18 | 1.0263 | 1.1838 | met |
+| Largest deviation of any branch from its settled value after a 50 mV supply step with 1 us edges, up and down | at most 1 | 4.1372 | % | ss_cold | 2.6046 | 4.1372 | missed, open |
+| Largest deviation of any branch from its settled value after the supply steps from 1.62 to 1.98 V and back with 1 us edges | at most 5 | 31.311 | % | ss_cold | 19.976 | 31.311 | missed, open |
+| Time after a 10 us supply ramp until every branch stays within 10% of its final value, against the plan's bound | at most 300 | 162.97 | us | ss_cold | 52.677 | 162.97 | met |
+| Time after the supply returns from 0.9 V, held 20 us, until every branch stays within 10% of its final value | at most 500 | 102.35 | us | ss_cold | 25.812 | 102.35 | met |
+| Largest branch after the supply returns from a 20 us brown-out to 0.9 V, against its final value | at most 110 | 100.01 | % | ss_cold | 100 | 100.01 | met |
+| Branch 0 at the trim code nearest 250 nA, as a tester trims it at 27 C, against 250 nA | at most 1 | 5.3936 | % | ss_cold temp=27 sample 4 | 0.0019792 | 5.3936 | missed, open: out of reach with five bits at ss_cold |
+| Smallest step between neighbouring trim codes over all 32, against the nominal step of 1.5% of the same part's branch 0 at code 16 | at least 0.7 | 0.82191 |  | ss_cold temp=27 sample 16 | 0.82191 | 0.91742 | met |
+| Largest step between neighbouring trim codes over all 32, against the nominal step of 1.5% of the same part's branch 0 at code 16, so that a half step stays under 1% of it | at most 1.3 | 1.2274 |  | tt temp=27 sample 7 | 1.0329 | 1.2274 | met |
 
 The silicon rows put back res_xhigh_po's temperature coefficient, which
 ngspice drops, on Rx alone, with Rx and Rc read from the voltages across
 them in the same run. With the resistance flat, the stretch gm row reads
 0.33% (the plain simulated change is 2.5%). Every row of the specification
-is built, and the open list, `signoff/pending`, holds nothing of the
-specification. The [datasheet](doc/datasheet.rst) gives every figure with
+is built, and of the specification the open list, `signoff/pending`, holds
+only trim_error. The mismatch bench also runs 300 seeds at each corner
+outside CI (`make population`); at commit 059e28b every seed gave a value.
+The [datasheet](doc/datasheet.rst) gives every figure with
 its least, typical and greatest value, its source and its curves, with the
 noise, ground-shift and idle logic power estimates, and the
 [supply-ripple record](doc/ripple.rst) of the model.
@@ -160,13 +178,13 @@ extractions.
 
 | Cell | Area | Matching |
 |---|---|---|
-| alc_core | 22204 um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch and of RR; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; Rx (two res_xhigh_po segments) and Rc (80 res_generic_po segments) each in its own array with a dummy segment at each end; the trim's 31 units and its copy in a column right of the core, nine rows of four equal units with bit 4 in rows 0, 2, 5 and 7 and bit 3 in rows 1 and 6, over a band of steering switches |
+| alc_core | 22204 um2 | fan-out units 5 rows by 7 columns with a dummy column each side, every row holding one unit of each branch, and the centre column holding RR's one unit in the middle row and dummies in the others; PB diode and mirror leg strings interleaved with end dummies; K = 8 pair as a 3 by 3 block with XN1 in the middle inside a ring of dummies; Rx (two res_xhigh_po segments) and Rc (80 res_generic_po segments) each in its own array with a dummy segment at each end; the trim's 31 units and its copy in a column right of the core, nine rows of four equal units with bit 4 in rows 0, 2, 5 and 7 and bit 3 in rows 1 and 6, over a band of steering switches |
 | alc_receiver | 1890.7 um2 | diode and replica stacks in two rows of ten fingers, A and B swapped between the rows, a dummy at each end of each row |
-| alc_mux | 828.4 um2 | nine slices in one row, each an inverter column beside its transmission gate, nfets below and pfets above; the OBS bus on metal2 along the foot of the gate nfets, under a VSS track that keeps the select wiring off it |
-| alc_window | 9053.1 um2 | the 21 nfet ratio units (7 RR diode, 6 low sink, 8 high sink) in one column in the mirror-symmetric order R H L R H L H R L H R H L R H L H R L H R, so that every group's centroid is the middle unit, with a dummy unit at each end; the pfet diode and its two copies as eleven 8/20 fingers in one column, L H D H D L D L H with a dummy at each end, so that every group's centroid is the middle finger; clamps above the pfet column, enable switches and output inverters in two rows below |
+| alc_mux | 5377.9 um2 | nine slices in one row, each an inverter column beside its transmission gate, nfets below and pfets above; the OBS bus on metal2 along the foot of the gate nfets, under a VSS track that keeps the select wiring off it; below them a hold row (each line's select switch under its inverter and follower under its gate), the six 20/4 pfet diodes of the hold bus in one well, and the RAMP string (25 res_xhigh_po segments with end dummies) and its nfet gate capacitor |
+| alc_window | 15569 um2 | the 21 nfet ratio units (7 RR diode, 6 low sink, 8 high sink) in one column in the mirror-symmetric order R H L R H L H R L H R H L R H L H R L H R, so that every group's centroid is the middle unit, with a dummy unit at each end; the pfet diode (fifteen 8/20 fingers) and its two three-finger copies in one column, D L D D D H D D D H L D D D D D H D D L D with a dummy at each end; the two RR steering switches; clamps above the pfet column, enable switches and output inverters in two rows below |
 
 The areas are signoff's area_um2 of each cell in the CI run of commit
-640edf7. The pictures `doc/alc_core_layout.png`,
+059e28b. The pictures `doc/alc_core_layout.png`,
 `doc/alc_receiver_layout.png`, `doc/alc_mux_layout.png` and
 `doc/alc_window_layout.png` are made by `make pictures`.
 
@@ -176,14 +194,14 @@ written by Magic's `lef write -pinonly` from the cell's GDS
 bounding box over every shape, its pins are the labelled ports on the metal
 they are drawn on (VDD as power, VSS as ground), and the rest of the metal
 is obstruction. The sizes and pins below are read from the abstracts that
-`make layout` wrote at commit 640edf7.
+`make layout` wrote at commit 059e28b.
 
 | Cell | LEF size (um) | Pins |
 |---|---|---|
-| alc_core | 228.700 x 97.095 | VDD, VSS, RREN_B on met3; PD, TRIM0..TRIM4, RREN, RDY, RR, OUT0..OUT5 on met2 |
+| alc_core | 228.700 x 97.095 | VDD, VSS on met3; PD, TRIM0..TRIM4, RDY, RR, OUT0..OUT5 on met2 |
 | alc_receiver | 172.360 x 10.980 | IN, VSS on met2; RET on met1 |
-| alc_mux | 47.500 x 17.440 | SEL0..SEL6, TPEN, CMPEN on met3; RET0..RET5, RR, TP, CMP on met2, every signal pin on the top edge; VDD, VSS on met1 straps along the cell |
-| alc_window | 60.340 x 150.040 | VDD, VSS on met3; EN, RR, CMP, ABOVE_LO, ABOVE_HI on met2 |
+| alc_mux | 48.000 x 112.040 | SEL0..SEL6, TPEN, CMPEN on met3; RET0..RET5, RR, TP, CMP on met2 on the top edge, HEN on met2 on the bottom edge; VDD, VSS on met1 straps along the cell |
+| alc_window | 60.340 x 258.030 | VDD, VSS on met3; EN, RREN_B, RR, CMP, ABOVE_LO, ABOVE_HI on met2 |
 
 ## Use
 
@@ -274,8 +292,9 @@ to leave them off.
   the schematic and the layout alike; a replica unit strapped to a branch in
   the core's layout; a low-sink unit strapped to the high sink in the
   window's layout; the start-up detector left undischarged in power-down,
-  in the schematic and the layout alike; and a pass bit set from the low
-  threshold alone in the sequencer).
+  in the schematic and the layout alike; a pass bit set from the low
+  threshold alone in the sequencer; and the run detector's capacitor on PB,
+  which waits on the open list until the core meets supply_step_full).
 - `doc/datasheet.rst`: the datasheet, whose tables and curves are made by
   `doc/datasheet.py`; `doc/design_review.rst`: the review's findings and
   what covers them; `doc/failures/`: a note for each design failure met on
