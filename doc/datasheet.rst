@@ -39,9 +39,9 @@ Every analog block is drawn in Magic: the core (reference, start-up,
 fan-out, replica mirrors, trim), the receiver, the mux and the window.
 Every bench simulates the four from their extracted netlists (capacitance
 only), and the standard cells from their schematics. The drawn core covers
-22204 um2, the receiver 1890.7 um2, the mux 828.4 um2 and the window
-9053.1 um2 (signoff's area_um2 of each cell in the CI run of commit
-640edf7).
+22204 um2, the receiver 1890.7 um2, the mux 5377.9 um2 and the window
+15569 um2 (signoff's area_um2 of each cell in the CI run of commit
+059e28b).
 
 .. image:: alc_core_layout.png
    :width: 45%
@@ -125,11 +125,13 @@ Each row below is judged by signoff at every corner, except the branch
 accuracy and the supply current, which the specification holds at tt
 alone, and the logic bench and flow rows, which run once with no analog
 corner. Least and greatest are taken over the corners, and typical is the
-tt run. Mismatch rows use 30 fixed-seed samples at tt, the window's two
-spread rows 30 at each of the three corners, and the silicon population
-row 30 at each of the three corners. A row marked stretch
-is printed but gates nothing. Every row is met, the stretch row for the
-local diode gm included. Every simulation integrates with gear. The status column is signoff's own word, which reads
+tt run. Mismatch rows use 30 fixed-seed samples at tt, and the window's two
+spread rows, the silicon population row and rr_spread 30 at each of the
+three corners. A row marked stretch is printed but gates nothing. Every row
+of the specification is met, the stretch row for the local diode gm
+included, except trim_error at ss_cold, which is out of reach with five
+bits. Three project rows are not met yet: background_dip and the two
+supply-step rows (the section on the self-test while converting). Every simulation integrates with gear. The status column is signoff's own word, which reads
 "on the schematic" for every simulated row, because the configuration is
 of kind models. The source column says what was simulated.
 
