@@ -262,8 +262,9 @@ about it, and the bench or run that covers it. Rows named here are rows of
        of 6707765 the four benches' runs took 4435 s together (run files'
        times), against 7995 CPU-s of top and testpin before. Every
        simulation integrates with gear.
-     - CI wall time, given in the README (1488 s for the CI run of 640edf7,
-       with every analog block extracted and the power-down and trim
+     - CI wall time, given in the README (1914 s for the CI run of 059e28b,
+       over the 30 minutes aimed at, after the mux's holds and the
+       supply-step bench; 1488 s for 640edf7 with the power-down and trim
        benches; 1267 s for 27b80af before them)
    * - 17
      - A 360 mV supply step with 1 us edges at ff_hot reaches every unit's
