@@ -57,23 +57,29 @@ corners come only with ss and ff.
 The benches are the shortest that exercise each block: startup and line for
 the core (reference, start-up and fan-out), testpin for the receivers and
 the observation path, mux for the mux alone, window for the comparator,
-top for the whole circuit with the sequencer in d_cosim, and powerdown for
-the release from power-down.
+top for the whole circuit with the sequencer in d_cosim, powerdown for
+the release from power-down, and supply_step for the core's response to
+supply steps and a brown-out.
 
 Results
 -------
 
-Every row of the specification and of the project held at every crossing.
-The figures below come from ``make -j 7 crossings`` at commit 4ef867c, with
-the start-up's loop tie that fixed the overshoot after release (see
-Failures). Every analog block (the core
-with its trim at code 16, the six receivers, the mux and the window) is
-simulated from its extracted layout (capacitance only), and the standard
-cells from their schematics. Every simulation integrates with gear. The row
-branch_accuracy is printed at every crossing by ``signoff sim`` but holds
-at tt only, so it is left out. The silicon column is the startup bench's
-silicon_na, branch 0 with res_xhigh_po's temperature coefficient put back on
-Rx alone.
+The figures below come from ``make -j 6 crossings`` at commit 059e28b, in
+the clone that CI ran. Every analog block (the core with its trim at code
+16, the six receivers, the mux with its holds and the window) is simulated
+from its extracted layout (capacitance only), and the standard cells from
+their schematics. Every simulation integrates with gear. The rows
+branch_accuracy and idle_after_run are printed at every crossing by
+``signoff sim`` but hold at tt only, so they are left out. The silicon
+column is the startup bench's silicon_na, branch 0 with res_xhigh_po's
+temperature coefficient put back on Rx alone.
+
+Every row of the specification held at every crossing. Of the project's
+rows, the three that are open at the locked corners (background_dip,
+supply_step_small and supply_step_full) missed at every crossing too, and
+two rows of the mux's holds that the locked corners meet missed at
+ff_cold_high_rc: mux_hold_step read 35.4 mV (limit 30) and mux_hold_settle
+76.9 us (limit 75). Both are listed under Failures.
 
 .. list-table:: Core and receivers
    :header-rows: 1
@@ -89,119 +95,187 @@ Rx alone.
    * - ff_hot_low
      - 341.6
      - 351.1
-     - 96.8
-     - 0.49
+     - 85.1
+     - 0.48
      - 0.15
-     - 345.1
-     - 191.6
+     - 68.3
+     - 260.0
    * - ff_cold_high_rc
      - 209.6
      - 205.6
-     - 79.5
-     - 0.89
+     - 67.7
+     - 0.83
      - 0.16
-     - 213.0
-     - 125.8
+     - 41.9
+     - 167.8
    * - ss_hot_low_rc
      - 300.0
      - 307.4
-     - 108.9
-     - 0.51
+     - 95.9
+     - 0.50
      - 0.11
-     - 303.9
-     - 167.9
+     - 60.0
+     - 228.0
    * - sf_cold
      - 230.3
      - 226.3
-     - 153.4
-     - 0.96
+     - 139.0
+     - 0.88
      - 0.15
-     - 233.7
-     - 130.5
+     - 46.1
+     - 176.7
    * - sf_hot
      - 273.0
      - 280.9
-     - 103.5
-     - 0.52
+     - 90.1
+     - 0.51
      - 0.16
-     - 276.7
-     - 155.1
+     - 54.5
+     - 209.9
    * - fs_cold
      - 230.7
      - 226.7
-     - 145.2
-     - 0.88
+     - 132.0
+     - 0.83
      - 0.11
-     - 234.1
-     - 131.1
+     - 46.1
+     - 177.3
    * - fs_hot
      - 273.1
      - 281.0
-     - 97.5
-     - 0.50
-     - 0.11
-     - 276.9
-     - 155.6
+     - 84.2
+     - 0.49
+     - 0.12
+     - 54.6
+     - 210.4
 
 .. list-table:: Observation path and self-test
    :header-rows: 1
 
    * - Crossing
-     - Window low, high (of RR)
+     - Window low, high (of 5 x RR)
      - Mux leakage (nA)
      - RR drop into TP (mV)
      - Pass bits, cycles
      - OTA tail copy (%)
-     - Largest branch dip (%)
+     - Background dip (%)
    * - ff_hot_low
-     - 0.858, 1.146
+     - 0.852, 1.138
      - 0.055
-     - 9.9
-     - 6, 55.5
+     - 1.9
+     - 6, 59.5
      - 0.05
-     - 9.3
+     - 4.05
    * - ff_cold_high_rc
-     - 0.853, 1.138
-     - 0.026
-     - 0.5
-     - 6, 55.5
+     - 0.843, 1.127
+     - 0.056
+     - 0.1
+     - 6, 59.5
      - 0.18
-     - 10.2
+     - 5.59
    * - ss_hot_low_rc
-     - 0.859, 1.147
-     - 0.046
-     - 18.0
-     - 6, 55.5
+     - 0.853, 1.140
+     - 0.026
+     - 3.5
+     - 6, 59.5
      - 0.02
-     - 9.4
+     - 4.43
    * - sf_cold
-     - 0.862, 1.149
-     - 0.142
-     - 18.9
-     - 6, 55.5
+     - 0.857, 1.143
+     - 0.042
+     - 3.8
+     - 6, 59.5
      - 0.03
-     - 10.0
+     - 4.61
    * - sf_hot
-     - 0.857, 1.144
-     - 0.076
-     - 9.8
-     - 6, 55.5
+     - 0.850, 1.136
+     - 0.073
+     - 1.9
+     - 6, 59.5
      - 0.04
-     - 9.5
+     - 4.35
    * - fs_cold
-     - 0.864, 1.153
-     - 0.076
-     - 34.4
-     - 6, 55.5
+     - 0.861, 1.150
+     - 0.037
+     - 8.4
+     - 6, 59.5
      - 0.01
-     - 10.0
+     - 4.37
    * - fs_hot
-     - 0.860, 1.147
-     - 0.027
-     - 9.0
-     - 6, 55.5
+     - 0.854, 1.140
+     - 0.026
+     - 1.8
+     - 6, 59.5
      - 0.05
-     - 9.6
+     - 4.13
+
+.. list-table:: Holds and supply steps
+   :header-rows: 1
+
+   * - Crossing
+     - Hold step at a select (mV)
+     - Hold settled (us)
+     - Holds in idle (nA)
+     - 50 mV step (%)
+     - 1.62 to 1.98 V step (%)
+     - Brown-out recovery (us)
+     - Brown-out peak (%)
+   * - ff_hot_low
+     - 17.1
+     - 60.0
+     - 0.21
+     - 2.70
+     - 20.0
+     - 43.4
+     - 100.0
+   * - ff_cold_high_rc
+     - 35.4
+     - 76.9
+     - 0.12
+     - 3.46
+     - 27.0
+     - 80.1
+     - 100.0
+   * - ss_hot_low_rc
+     - 19.9
+     - 60.9
+     - 0.14
+     - 3.12
+     - 23.1
+     - 50.7
+     - 100.0
+   * - sf_cold
+     - 3.9
+     - 49.8
+     - 0.08
+     - 3.36
+     - 25.1
+     - 102.4
+     - 100.0
+   * - sf_hot
+     - 12.9
+     - 61.9
+     - 0.27
+     - 2.81
+     - 20.7
+     - 63.7
+     - 100.0
+   * - fs_cold
+     - 8.4
+     - 65.6
+     - 0.08
+     - 3.97
+     - 30.0
+     - 77.8
+     - 100.0
+   * - fs_hot
+     - 22.1
+     - 74.1
+     - 0.13
+     - 3.33
+     - 24.8
+     - 26.9
+     - 100.0
 
 .. list-table:: Power-down
    :header-rows: 1
@@ -214,51 +288,50 @@ Rx alone.
    * - ff_hot_low
      - 0.329
      - 0.015
-     - 70.1
+     - 59.6
      - 100.0
    * - ff_cold_high_rc
      - 0.201
      - 0.015
-     - 53.3
-     - 103.7
+     - 47.9
+     - 107.2
    * - ss_hot_low_rc
      - 0.286
      - 0.015
-     - 79.2
+     - 67.1
      - 100.0
    * - sf_cold
      - 0.162
      - 0.013
-     - 117.9
+     - 103.7
      - 100.0
    * - sf_hot
      - 0.355
      - 0.015
-     - 73.4
-     - 100.0
+     - 61.7
+     - 100.4
    * - fs_cold
      - 0.163
      - 0.012
-     - 113.6
+     - 99.8
      - 100.0
    * - fs_hot
-     - 0.275
+     - 0.274
      - 0.015
-     - 68.8
-     - 100.0
-
+     - 56.9
+     - 100.2
 
 The limits these figures are held to are the rows of
-``signoff/alcbiastree.toml``: branch 160 to 380 nA, start-up within 500 us,
-line change at most 5%, test-pin copy within 3%, idle supply at most 500 nA,
-window trips 0.8314 to 0.8829 and 1.1086 to 1.1771 of RR, mux leakage at most
-2.5 nA, RR drop at most 0.45 V, six pass bits within 64 cycles, the tail
-copy within 3%, and in power-down the supply at most 5 nA, each branch at
-most 0.5 nA, and release within 10% of the final value by 500 us and never
-above 110% of it. The largest branch dip (a 2 us average while the switches
-change) has no row. It read 9.8% at tt in the same configuration
-(`signoff sim signoff/alcbiastree.toml top --corner tt` at commit e1546ea),
-against 6.9% before the trim.
+``signoff/alcbiastree.toml``: branch 160 to 380 nA, start-up within 500 us
+(300 us for startup_fast), line change at most 5%, test-pin copy within 3%,
+idle supply at most 500 nA, window trips 0.8314 to 0.8829 and 1.1086 to
+1.1771 of five times RR, mux leakage at most 2.5 nA, RR drop at most
+0.45 V, six pass bits within 64 cycles, the tail copy within 3%, the
+background dip at most 0.5%, a hold step of at most 30 mV, holds settled
+within 75 us and at most 1 nA in idle, supply steps at most 1% and 5%,
+recovery from the brown-out within 500 us and never above 110%, and in
+power-down the supply at most 5 nA, each branch at most 0.5 nA, and
+release within 10% of the final value by 500 us and never above 110% of it.
 
 Against the run at commit e1546ea, the loop tie lengthened the start-up at
 every crossing (sf_cold 123.8 to 153.4 us) and raised the line change (sf_cold
@@ -268,6 +341,17 @@ start-up's tail adds to its figure; that is our reading, not tested apart.
 
 Failures
 --------
+
+The run at commit 059e28b missed two rows of the mux's holds at
+ff_cold_high_rc (fast transistors, 1.98 V, 0 C, high resistors and
+capacitors): mux_hold_step 35.4 mV against 30 mV, and mux_hold_settle
+76.9 us against 75 us. We have not looked at the waveforms. The hold's RC
+ramp is slowest with high resistors and capacitors, which may explain the
+settling, and so a line still short of the bus when its select closes. Both
+were left as they are, since the holds will change
+with the open background_dip row; they are listed here and in the closing
+note, not mended. The three open project rows missed at every crossing,
+as at the locked corners.
 
 The run at commit e1546ea, the first with the power-down pin and the trim,
 missed pd_release_peak at ff_cold_high_rc: after PD falls, branch 0 rose to
