@@ -90,7 +90,8 @@ the two supply-step rows (2.6 to 4.1% and 20 to 31%), each with its
 attempts in `doc/failures/`. The planted fault on PB waits for a core that
 meets supply_step_full, and the core is over its area budget. All of these
 are on the open list (`signoff/pending`). The datasheet's tables and curves
-come from the same run. The commits after it change only documents.
+come from the same run. The commits after it change documents, the open
+list's wording and the datasheet generator, whose tests `make check` passes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
