@@ -93,7 +93,7 @@ Pins
      - One bit for each branch found inside the window by the last run
    * - RDY
      - out
-     - Start-up done, holds the sequencer in reset while low
+     - The start-up detector has switched. It rises before the branches settle, so the branches are used, trimmed or tested only once the start-up time (Figures) has passed after the supply ramp or PD release. Holds the sequencer in reset while low
 
 Operating conditions
 --------------------
@@ -212,15 +212,18 @@ RDY says that the run detector has switched, not that the branches are in
 range. The detector rises on any PB current above its leak, and the
 operating point has a state of a fraction of a nanoamp with RDY high (the
 failure note on the start-up detector's dead state). The start-up from
-power-up and the release from power-down did not reach it in any bench,
-but no bench dips the supply while the reference runs, and whether the
-self-test fails in that state has not been simulated.
+power-up, the release from power-down and the supply-step bench's
+brown-out to 0.9 V did not reach it in any bench, and whether the
+self-test fails in that state has not been simulated. After a supply dip to
+0 V, RDY can return at once while the branches restart, and a self-test run
+started then fails branches that are still low.
 
 TRIM[4:0] steers 31 equal units, copies of the reference's wide side, into
 or away from the fan-out diode PB, so the branch is linear in the code
 (`the trim description <trim.rst>`_). The tester trims each part once at 27 C:
 
-1. Power up with TRIM at 16 and wait for RDY.
+1. Power up with TRIM at 16 and wait the start-up time (Figures) after the
+   supply ramp; RDY alone comes too early.
 2. Set msel to 0 so that branch 0's replica is on TP, with TP held at
    0.9 V, and read its current at each code (32 readings, or a binary
    search over the monotonic code).

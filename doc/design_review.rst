@@ -9,7 +9,8 @@ run a fourth (R4). Population runs of the first drawn design added a fifth
 (R5), the review of the temperature-flat reference added findings 11,
 12 and 16, sampling the window's spread at every corner a sixth (R6), and
 the review of power-down and trim findings 13 to 15, and the review of the
-self-test while converting and of supply steps findings 17 to 20.
+self-test while converting and of supply steps findings 17 to 20, and
+simulations of RDY against the branches finding 21.
 Every finding is listed with the failing case, its severity, what we did
 about it, and the bench or run that covers it. Rows named here are rows of
 ``signoff/alcbiastree.toml`` or of the locked limits it includes.
@@ -314,3 +315,9 @@ about it, and the bench or run that covers it. Rows named here are rows of
      - logic bench cases for each way a run ends (DONE with start high,
        start falling in the warm-up and the slots, OBSERVE after LEAVE with
        msel 7, power-down mid-run); row idle_after_run at tt
+   * - 21
+     - RDY rises before the branches settle, and at once after a dip to
+       0 V, yet the pin, mode and trim texts called it readiness.
+     - minor
+     - The texts give the start-up time as the wait.
+     - row startup_time

@@ -50,11 +50,12 @@ VDD ----->| alc_startup |-->| alc_reference  |--------->| alc_fanout         |--
 | PD | 1.8 V logic, high = power-down | reference, fan-out, start-up and window off, RDY low, the sequencer in reset with every switch open and the pass bits cleared |
 | TRIM[4:0] | 1.8 V logic, static | reference trim from the chip's fuses, code 16 untrimmed, about 1.5% of the branch a code |
 | clk, start, msel[2:0] | 1.8 V logic | self-test clock (100 kHz), run request and observe select |
-| rdy, pass[5:0] | 1.8 V logic | reference ready, and one pass bit a branch after a run |
+| rdy | 1.8 V logic | start-up detector switched; it rises before the branches settle |
+| pass[5:0] | 1.8 V logic | one pass bit a branch after a run |
 
 | Mode | Entered by | What the block does |
 |---|---|---|
-| normal | PD low, RDY high | six branches delivered, the self-test idle, every mux switch open |
+| normal | PD low, once the start-up time has passed after the supply ramp or PD release | six branches delivered, the self-test idle, every mux switch open |
 | self-test | start high | the sequencer brings each replica to the window in turn and sets a pass bit for each branch within 6/7 and 8/7 of five times RR, in at most 64 cycles; the unselected replica lines are held at the window's level on a ramp, and the mux draws about 1 to 1.7 uA while they are |
 | observe | msel 0 to 6 | one replica (0 to 5) or RR (6, a fifth of a branch) on TP for the tester; msel 7 leaves TP open |
 | power-down | PD high | every branch below 0.5 nA and the analog part below 5 nA; release is a fresh start-up, and a run cut by PD sets no pass bit until a new run completes |
