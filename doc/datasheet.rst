@@ -213,10 +213,11 @@ range. The detector rises on any PB current above its leak, and the
 operating point has a state of a fraction of a nanoamp with RDY high (the
 failure note on the start-up detector's dead state). The start-up from
 power-up, the release from power-down and the supply-step bench's
-brown-out to 0.9 V did not reach it in any bench, and whether the
+brown-out to 0.9 V did not reach it in their benches, and whether the
 self-test fails in that state has not been simulated. After a supply dip to
 0 V, RDY can return at once while the branches restart, and a self-test run
-started then fails branches that are still low.
+started then fails branches that are still low (simulations of the extracted
+core with its receivers, mux and window, outside the project's benches).
 
 TRIM[4:0] steers 31 equal units, copies of the reference's wide side, into
 or away from the fan-out diode PB, so the branch is linear in the code
